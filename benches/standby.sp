@@ -1,0 +1,401 @@
+* DARSA core standby current, clock stopped low after a read and a write
+.include ../spice/column.spice
+.include ../spice/decoder.spice
+.include ../spice/darsa_core.spice
+.param nbl_dis=0
+
+* SUPPLIES
+* The bench's drivers and loads have their own supply, so only the core's current is in vdd.
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+
+* CORE
+xcore clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 nbl_dis tsel tcen twen ta0 ta1 ta2 ta3 td vdd 0 darsa_core
+
+* OUTPUT LOADS
+* Each Q drives a kit inverter and 10 fF of wire (estimate).
+xload0 q0 0 0 vio vio qload0 sky130_fd_sc_hd__inv_1
+cq0 q0 0 10f
+xload1 q1 0 0 vio vio qload1 sky130_fd_sc_hd__inv_1
+cq1 q1 0 10f
+xload2 q2 0 0 vio vio qload2 sky130_fd_sc_hd__inv_1
+cq2 q2 0 10f
+xload3 q3 0 0 vio vio qload3 sky130_fd_sc_hd__inv_1
+cq3 q3 0 10f
+xload4 q4 0 0 vio vio qload4 sky130_fd_sc_hd__inv_1
+cq4 q4 0 10f
+xload5 q5 0 0 vio vio qload5 sky130_fd_sc_hd__inv_1
+cq5 q5 0 10f
+xload6 q6 0 0 vio vio qload6 sky130_fd_sc_hd__inv_1
+cq6 q6 0 10f
+xload7 q7 0 0 vio vio qload7 sky130_fd_sc_hd__inv_1
+cq7 q7 0 10f
+xload8 q8 0 0 vio vio qload8 sky130_fd_sc_hd__inv_1
+cq8 q8 0 10f
+xload9 q9 0 0 vio vio qload9 sky130_fd_sc_hd__inv_1
+cq9 q9 0 10f
+xload10 q10 0 0 vio vio qload10 sky130_fd_sc_hd__inv_1
+cq10 q10 0 10f
+xload11 q11 0 0 vio vio qload11 sky130_fd_sc_hd__inv_1
+cq11 q11 0 10f
+xload12 q12 0 0 vio vio qload12 sky130_fd_sc_hd__inv_1
+cq12 q12 0 10f
+xload13 q13 0 0 vio vio qload13 sky130_fd_sc_hd__inv_1
+cq13 q13 0 10f
+xload14 q14 0 0 vio vio qload14 sky130_fd_sc_hd__inv_1
+cq14 q14 0 10f
+xload15 q15 0 0 vio vio qload15 sky130_fd_sc_hd__inv_1
+cq15 q15 0 10f
+
+* STIMULUS
+* Read word 0 (all zeros), write ones into word 1, then the clock stops low and every pin holds.
+* Q keeps the zeros read, which leaves every output driver PMOS off.
+
+* PIN DRIVERS
+vclk clk_src 0 pwl(0 0 20.000n 0 20.100n {vdd} 30.000n {vdd} 30.100n 0 40.000n 0 40.100n {vdd} 50.000n {vdd} 50.100n 0)
+xbuf_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+va0 a0_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_a0 a0_src 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
+va1 a1_src 0 0
+xbuf_a1 a1_src 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
+va2 a2_src 0 0
+xbuf_a2 a2_src 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
+va3 a3_src 0 0
+xbuf_a3 a3_src 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
+vd0 d0_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d0 d0_src 0 0 vio vio d0 sky130_fd_sc_hd__buf_2
+vd1 d1_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d1 d1_src 0 0 vio vio d1 sky130_fd_sc_hd__buf_2
+vd2 d2_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d2 d2_src 0 0 vio vio d2 sky130_fd_sc_hd__buf_2
+vd3 d3_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d3 d3_src 0 0 vio vio d3 sky130_fd_sc_hd__buf_2
+vd4 d4_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d4 d4_src 0 0 vio vio d4 sky130_fd_sc_hd__buf_2
+vd5 d5_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d5 d5_src 0 0 vio vio d5 sky130_fd_sc_hd__buf_2
+vd6 d6_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d6 d6_src 0 0 vio vio d6 sky130_fd_sc_hd__buf_2
+vd7 d7_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d7 d7_src 0 0 vio vio d7 sky130_fd_sc_hd__buf_2
+vd8 d8_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d8 d8_src 0 0 vio vio d8 sky130_fd_sc_hd__buf_2
+vd9 d9_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d9 d9_src 0 0 vio vio d9 sky130_fd_sc_hd__buf_2
+vd10 d10_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d10 d10_src 0 0 vio vio d10 sky130_fd_sc_hd__buf_2
+vd11 d11_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d11 d11_src 0 0 vio vio d11 sky130_fd_sc_hd__buf_2
+vd12 d12_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d12 d12_src 0 0 vio vio d12 sky130_fd_sc_hd__buf_2
+vd13 d13_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d13 d13_src 0 0 vio vio d13 sky130_fd_sc_hd__buf_2
+vd14 d14_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d14 d14_src 0 0 vio vio d14 sky130_fd_sc_hd__buf_2
+vd15 d15_src 0 pwl(0 0 38.000n 0 38.100n {vdd})
+xbuf_d15 d15_src 0 0 vio vio d15 sky130_fd_sc_hd__buf_2
+vcen cen_src 0 pwl(0 {vdd} 10.000n {vdd} 10.100n 0 41.000n 0 41.100n {vdd})
+xbuf_cen cen_src 0 0 vio vio cen sky130_fd_sc_hd__buf_2
+vwen wen_src 0 pwl(0 {vdd} 21.000n {vdd} 21.100n 0)
+xbuf_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
+vnbl_dis nbl_dis_src 0 {vdd*nbl_dis}
+xbuf_nbl_dis nbl_dis_src 0 0 vio vio nbl_dis sky130_fd_sc_hd__buf_2
+vtsel tsel_src 0 0
+xbuf_tsel tsel_src 0 0 vio vio tsel sky130_fd_sc_hd__buf_2
+vtcen tcen_src 0 {vdd}
+xbuf_tcen tcen_src 0 0 vio vio tcen sky130_fd_sc_hd__buf_2
+vtwen twen_src 0 {vdd}
+xbuf_twen twen_src 0 0 vio vio twen sky130_fd_sc_hd__buf_2
+vta0 ta0_src 0 0
+xbuf_ta0 ta0_src 0 0 vio vio ta0 sky130_fd_sc_hd__buf_2
+vta1 ta1_src 0 0
+xbuf_ta1 ta1_src 0 0 vio vio ta1 sky130_fd_sc_hd__buf_2
+vta2 ta2_src 0 0
+xbuf_ta2 ta2_src 0 0 vio vio ta2 sky130_fd_sc_hd__buf_2
+vta3 ta3_src 0 0
+xbuf_ta3 ta3_src 0 0 vio vio ta3 sky130_fd_sc_hd__buf_2
+vtd td_src 0 0
+xbuf_td td_src 0 0 vio vio td sky130_fd_sc_hd__buf_2
+
+* INITIAL STATE
+* Word 0 holds zeros and the rest ones; the output latches start at one, so the read moves them.
+.ic v(xcore.xcol0.xc0.q)=0 v(xcore.xcol0.xc0.qb)={vdd}
+.ic v(xcore.xcol1.xc0.q)=0 v(xcore.xcol1.xc0.qb)={vdd}
+.ic v(xcore.xcol2.xc0.q)=0 v(xcore.xcol2.xc0.qb)={vdd}
+.ic v(xcore.xcol3.xc0.q)=0 v(xcore.xcol3.xc0.qb)={vdd}
+.ic v(xcore.xcol4.xc0.q)=0 v(xcore.xcol4.xc0.qb)={vdd}
+.ic v(xcore.xcol5.xc0.q)=0 v(xcore.xcol5.xc0.qb)={vdd}
+.ic v(xcore.xcol6.xc0.q)=0 v(xcore.xcol6.xc0.qb)={vdd}
+.ic v(xcore.xcol7.xc0.q)=0 v(xcore.xcol7.xc0.qb)={vdd}
+.ic v(xcore.xcol8.xc0.q)=0 v(xcore.xcol8.xc0.qb)={vdd}
+.ic v(xcore.xcol9.xc0.q)=0 v(xcore.xcol9.xc0.qb)={vdd}
+.ic v(xcore.xcol10.xc0.q)=0 v(xcore.xcol10.xc0.qb)={vdd}
+.ic v(xcore.xcol11.xc0.q)=0 v(xcore.xcol11.xc0.qb)={vdd}
+.ic v(xcore.xcol12.xc0.q)=0 v(xcore.xcol12.xc0.qb)={vdd}
+.ic v(xcore.xcol13.xc0.q)=0 v(xcore.xcol13.xc0.qb)={vdd}
+.ic v(xcore.xcol14.xc0.q)=0 v(xcore.xcol14.xc0.qb)={vdd}
+.ic v(xcore.xcol15.xc0.q)=0 v(xcore.xcol15.xc0.qb)={vdd}
+.ic v(xcore.xcol0.xc1.q)={vdd} v(xcore.xcol0.xc1.qb)=0
+.ic v(xcore.xcol1.xc1.q)={vdd} v(xcore.xcol1.xc1.qb)=0
+.ic v(xcore.xcol2.xc1.q)={vdd} v(xcore.xcol2.xc1.qb)=0
+.ic v(xcore.xcol3.xc1.q)={vdd} v(xcore.xcol3.xc1.qb)=0
+.ic v(xcore.xcol4.xc1.q)={vdd} v(xcore.xcol4.xc1.qb)=0
+.ic v(xcore.xcol5.xc1.q)={vdd} v(xcore.xcol5.xc1.qb)=0
+.ic v(xcore.xcol6.xc1.q)={vdd} v(xcore.xcol6.xc1.qb)=0
+.ic v(xcore.xcol7.xc1.q)={vdd} v(xcore.xcol7.xc1.qb)=0
+.ic v(xcore.xcol8.xc1.q)={vdd} v(xcore.xcol8.xc1.qb)=0
+.ic v(xcore.xcol9.xc1.q)={vdd} v(xcore.xcol9.xc1.qb)=0
+.ic v(xcore.xcol10.xc1.q)={vdd} v(xcore.xcol10.xc1.qb)=0
+.ic v(xcore.xcol11.xc1.q)={vdd} v(xcore.xcol11.xc1.qb)=0
+.ic v(xcore.xcol12.xc1.q)={vdd} v(xcore.xcol12.xc1.qb)=0
+.ic v(xcore.xcol13.xc1.q)={vdd} v(xcore.xcol13.xc1.qb)=0
+.ic v(xcore.xcol14.xc1.q)={vdd} v(xcore.xcol14.xc1.qb)=0
+.ic v(xcore.xcol15.xc1.q)={vdd} v(xcore.xcol15.xc1.qb)=0
+.ic v(xcore.xcol0.xc2.q)={vdd} v(xcore.xcol0.xc2.qb)=0
+.ic v(xcore.xcol1.xc2.q)={vdd} v(xcore.xcol1.xc2.qb)=0
+.ic v(xcore.xcol2.xc2.q)={vdd} v(xcore.xcol2.xc2.qb)=0
+.ic v(xcore.xcol3.xc2.q)={vdd} v(xcore.xcol3.xc2.qb)=0
+.ic v(xcore.xcol4.xc2.q)={vdd} v(xcore.xcol4.xc2.qb)=0
+.ic v(xcore.xcol5.xc2.q)={vdd} v(xcore.xcol5.xc2.qb)=0
+.ic v(xcore.xcol6.xc2.q)={vdd} v(xcore.xcol6.xc2.qb)=0
+.ic v(xcore.xcol7.xc2.q)={vdd} v(xcore.xcol7.xc2.qb)=0
+.ic v(xcore.xcol8.xc2.q)={vdd} v(xcore.xcol8.xc2.qb)=0
+.ic v(xcore.xcol9.xc2.q)={vdd} v(xcore.xcol9.xc2.qb)=0
+.ic v(xcore.xcol10.xc2.q)={vdd} v(xcore.xcol10.xc2.qb)=0
+.ic v(xcore.xcol11.xc2.q)={vdd} v(xcore.xcol11.xc2.qb)=0
+.ic v(xcore.xcol12.xc2.q)={vdd} v(xcore.xcol12.xc2.qb)=0
+.ic v(xcore.xcol13.xc2.q)={vdd} v(xcore.xcol13.xc2.qb)=0
+.ic v(xcore.xcol14.xc2.q)={vdd} v(xcore.xcol14.xc2.qb)=0
+.ic v(xcore.xcol15.xc2.q)={vdd} v(xcore.xcol15.xc2.qb)=0
+.ic v(xcore.xcol0.xc3.q)={vdd} v(xcore.xcol0.xc3.qb)=0
+.ic v(xcore.xcol1.xc3.q)={vdd} v(xcore.xcol1.xc3.qb)=0
+.ic v(xcore.xcol2.xc3.q)={vdd} v(xcore.xcol2.xc3.qb)=0
+.ic v(xcore.xcol3.xc3.q)={vdd} v(xcore.xcol3.xc3.qb)=0
+.ic v(xcore.xcol4.xc3.q)={vdd} v(xcore.xcol4.xc3.qb)=0
+.ic v(xcore.xcol5.xc3.q)={vdd} v(xcore.xcol5.xc3.qb)=0
+.ic v(xcore.xcol6.xc3.q)={vdd} v(xcore.xcol6.xc3.qb)=0
+.ic v(xcore.xcol7.xc3.q)={vdd} v(xcore.xcol7.xc3.qb)=0
+.ic v(xcore.xcol8.xc3.q)={vdd} v(xcore.xcol8.xc3.qb)=0
+.ic v(xcore.xcol9.xc3.q)={vdd} v(xcore.xcol9.xc3.qb)=0
+.ic v(xcore.xcol10.xc3.q)={vdd} v(xcore.xcol10.xc3.qb)=0
+.ic v(xcore.xcol11.xc3.q)={vdd} v(xcore.xcol11.xc3.qb)=0
+.ic v(xcore.xcol12.xc3.q)={vdd} v(xcore.xcol12.xc3.qb)=0
+.ic v(xcore.xcol13.xc3.q)={vdd} v(xcore.xcol13.xc3.qb)=0
+.ic v(xcore.xcol14.xc3.q)={vdd} v(xcore.xcol14.xc3.qb)=0
+.ic v(xcore.xcol15.xc3.q)={vdd} v(xcore.xcol15.xc3.qb)=0
+.ic v(xcore.xcol0.xc4.q)={vdd} v(xcore.xcol0.xc4.qb)=0
+.ic v(xcore.xcol1.xc4.q)={vdd} v(xcore.xcol1.xc4.qb)=0
+.ic v(xcore.xcol2.xc4.q)={vdd} v(xcore.xcol2.xc4.qb)=0
+.ic v(xcore.xcol3.xc4.q)={vdd} v(xcore.xcol3.xc4.qb)=0
+.ic v(xcore.xcol4.xc4.q)={vdd} v(xcore.xcol4.xc4.qb)=0
+.ic v(xcore.xcol5.xc4.q)={vdd} v(xcore.xcol5.xc4.qb)=0
+.ic v(xcore.xcol6.xc4.q)={vdd} v(xcore.xcol6.xc4.qb)=0
+.ic v(xcore.xcol7.xc4.q)={vdd} v(xcore.xcol7.xc4.qb)=0
+.ic v(xcore.xcol8.xc4.q)={vdd} v(xcore.xcol8.xc4.qb)=0
+.ic v(xcore.xcol9.xc4.q)={vdd} v(xcore.xcol9.xc4.qb)=0
+.ic v(xcore.xcol10.xc4.q)={vdd} v(xcore.xcol10.xc4.qb)=0
+.ic v(xcore.xcol11.xc4.q)={vdd} v(xcore.xcol11.xc4.qb)=0
+.ic v(xcore.xcol12.xc4.q)={vdd} v(xcore.xcol12.xc4.qb)=0
+.ic v(xcore.xcol13.xc4.q)={vdd} v(xcore.xcol13.xc4.qb)=0
+.ic v(xcore.xcol14.xc4.q)={vdd} v(xcore.xcol14.xc4.qb)=0
+.ic v(xcore.xcol15.xc4.q)={vdd} v(xcore.xcol15.xc4.qb)=0
+.ic v(xcore.xcol0.xc5.q)={vdd} v(xcore.xcol0.xc5.qb)=0
+.ic v(xcore.xcol1.xc5.q)={vdd} v(xcore.xcol1.xc5.qb)=0
+.ic v(xcore.xcol2.xc5.q)={vdd} v(xcore.xcol2.xc5.qb)=0
+.ic v(xcore.xcol3.xc5.q)={vdd} v(xcore.xcol3.xc5.qb)=0
+.ic v(xcore.xcol4.xc5.q)={vdd} v(xcore.xcol4.xc5.qb)=0
+.ic v(xcore.xcol5.xc5.q)={vdd} v(xcore.xcol5.xc5.qb)=0
+.ic v(xcore.xcol6.xc5.q)={vdd} v(xcore.xcol6.xc5.qb)=0
+.ic v(xcore.xcol7.xc5.q)={vdd} v(xcore.xcol7.xc5.qb)=0
+.ic v(xcore.xcol8.xc5.q)={vdd} v(xcore.xcol8.xc5.qb)=0
+.ic v(xcore.xcol9.xc5.q)={vdd} v(xcore.xcol9.xc5.qb)=0
+.ic v(xcore.xcol10.xc5.q)={vdd} v(xcore.xcol10.xc5.qb)=0
+.ic v(xcore.xcol11.xc5.q)={vdd} v(xcore.xcol11.xc5.qb)=0
+.ic v(xcore.xcol12.xc5.q)={vdd} v(xcore.xcol12.xc5.qb)=0
+.ic v(xcore.xcol13.xc5.q)={vdd} v(xcore.xcol13.xc5.qb)=0
+.ic v(xcore.xcol14.xc5.q)={vdd} v(xcore.xcol14.xc5.qb)=0
+.ic v(xcore.xcol15.xc5.q)={vdd} v(xcore.xcol15.xc5.qb)=0
+.ic v(xcore.xcol0.xc6.q)={vdd} v(xcore.xcol0.xc6.qb)=0
+.ic v(xcore.xcol1.xc6.q)={vdd} v(xcore.xcol1.xc6.qb)=0
+.ic v(xcore.xcol2.xc6.q)={vdd} v(xcore.xcol2.xc6.qb)=0
+.ic v(xcore.xcol3.xc6.q)={vdd} v(xcore.xcol3.xc6.qb)=0
+.ic v(xcore.xcol4.xc6.q)={vdd} v(xcore.xcol4.xc6.qb)=0
+.ic v(xcore.xcol5.xc6.q)={vdd} v(xcore.xcol5.xc6.qb)=0
+.ic v(xcore.xcol6.xc6.q)={vdd} v(xcore.xcol6.xc6.qb)=0
+.ic v(xcore.xcol7.xc6.q)={vdd} v(xcore.xcol7.xc6.qb)=0
+.ic v(xcore.xcol8.xc6.q)={vdd} v(xcore.xcol8.xc6.qb)=0
+.ic v(xcore.xcol9.xc6.q)={vdd} v(xcore.xcol9.xc6.qb)=0
+.ic v(xcore.xcol10.xc6.q)={vdd} v(xcore.xcol10.xc6.qb)=0
+.ic v(xcore.xcol11.xc6.q)={vdd} v(xcore.xcol11.xc6.qb)=0
+.ic v(xcore.xcol12.xc6.q)={vdd} v(xcore.xcol12.xc6.qb)=0
+.ic v(xcore.xcol13.xc6.q)={vdd} v(xcore.xcol13.xc6.qb)=0
+.ic v(xcore.xcol14.xc6.q)={vdd} v(xcore.xcol14.xc6.qb)=0
+.ic v(xcore.xcol15.xc6.q)={vdd} v(xcore.xcol15.xc6.qb)=0
+.ic v(xcore.xcol0.xc7.q)={vdd} v(xcore.xcol0.xc7.qb)=0
+.ic v(xcore.xcol1.xc7.q)={vdd} v(xcore.xcol1.xc7.qb)=0
+.ic v(xcore.xcol2.xc7.q)={vdd} v(xcore.xcol2.xc7.qb)=0
+.ic v(xcore.xcol3.xc7.q)={vdd} v(xcore.xcol3.xc7.qb)=0
+.ic v(xcore.xcol4.xc7.q)={vdd} v(xcore.xcol4.xc7.qb)=0
+.ic v(xcore.xcol5.xc7.q)={vdd} v(xcore.xcol5.xc7.qb)=0
+.ic v(xcore.xcol6.xc7.q)={vdd} v(xcore.xcol6.xc7.qb)=0
+.ic v(xcore.xcol7.xc7.q)={vdd} v(xcore.xcol7.xc7.qb)=0
+.ic v(xcore.xcol8.xc7.q)={vdd} v(xcore.xcol8.xc7.qb)=0
+.ic v(xcore.xcol9.xc7.q)={vdd} v(xcore.xcol9.xc7.qb)=0
+.ic v(xcore.xcol10.xc7.q)={vdd} v(xcore.xcol10.xc7.qb)=0
+.ic v(xcore.xcol11.xc7.q)={vdd} v(xcore.xcol11.xc7.qb)=0
+.ic v(xcore.xcol12.xc7.q)={vdd} v(xcore.xcol12.xc7.qb)=0
+.ic v(xcore.xcol13.xc7.q)={vdd} v(xcore.xcol13.xc7.qb)=0
+.ic v(xcore.xcol14.xc7.q)={vdd} v(xcore.xcol14.xc7.qb)=0
+.ic v(xcore.xcol15.xc7.q)={vdd} v(xcore.xcol15.xc7.qb)=0
+.ic v(xcore.xcol0.xc8.q)={vdd} v(xcore.xcol0.xc8.qb)=0
+.ic v(xcore.xcol1.xc8.q)={vdd} v(xcore.xcol1.xc8.qb)=0
+.ic v(xcore.xcol2.xc8.q)={vdd} v(xcore.xcol2.xc8.qb)=0
+.ic v(xcore.xcol3.xc8.q)={vdd} v(xcore.xcol3.xc8.qb)=0
+.ic v(xcore.xcol4.xc8.q)={vdd} v(xcore.xcol4.xc8.qb)=0
+.ic v(xcore.xcol5.xc8.q)={vdd} v(xcore.xcol5.xc8.qb)=0
+.ic v(xcore.xcol6.xc8.q)={vdd} v(xcore.xcol6.xc8.qb)=0
+.ic v(xcore.xcol7.xc8.q)={vdd} v(xcore.xcol7.xc8.qb)=0
+.ic v(xcore.xcol8.xc8.q)={vdd} v(xcore.xcol8.xc8.qb)=0
+.ic v(xcore.xcol9.xc8.q)={vdd} v(xcore.xcol9.xc8.qb)=0
+.ic v(xcore.xcol10.xc8.q)={vdd} v(xcore.xcol10.xc8.qb)=0
+.ic v(xcore.xcol11.xc8.q)={vdd} v(xcore.xcol11.xc8.qb)=0
+.ic v(xcore.xcol12.xc8.q)={vdd} v(xcore.xcol12.xc8.qb)=0
+.ic v(xcore.xcol13.xc8.q)={vdd} v(xcore.xcol13.xc8.qb)=0
+.ic v(xcore.xcol14.xc8.q)={vdd} v(xcore.xcol14.xc8.qb)=0
+.ic v(xcore.xcol15.xc8.q)={vdd} v(xcore.xcol15.xc8.qb)=0
+.ic v(xcore.xcol0.xc9.q)={vdd} v(xcore.xcol0.xc9.qb)=0
+.ic v(xcore.xcol1.xc9.q)={vdd} v(xcore.xcol1.xc9.qb)=0
+.ic v(xcore.xcol2.xc9.q)={vdd} v(xcore.xcol2.xc9.qb)=0
+.ic v(xcore.xcol3.xc9.q)={vdd} v(xcore.xcol3.xc9.qb)=0
+.ic v(xcore.xcol4.xc9.q)={vdd} v(xcore.xcol4.xc9.qb)=0
+.ic v(xcore.xcol5.xc9.q)={vdd} v(xcore.xcol5.xc9.qb)=0
+.ic v(xcore.xcol6.xc9.q)={vdd} v(xcore.xcol6.xc9.qb)=0
+.ic v(xcore.xcol7.xc9.q)={vdd} v(xcore.xcol7.xc9.qb)=0
+.ic v(xcore.xcol8.xc9.q)={vdd} v(xcore.xcol8.xc9.qb)=0
+.ic v(xcore.xcol9.xc9.q)={vdd} v(xcore.xcol9.xc9.qb)=0
+.ic v(xcore.xcol10.xc9.q)={vdd} v(xcore.xcol10.xc9.qb)=0
+.ic v(xcore.xcol11.xc9.q)={vdd} v(xcore.xcol11.xc9.qb)=0
+.ic v(xcore.xcol12.xc9.q)={vdd} v(xcore.xcol12.xc9.qb)=0
+.ic v(xcore.xcol13.xc9.q)={vdd} v(xcore.xcol13.xc9.qb)=0
+.ic v(xcore.xcol14.xc9.q)={vdd} v(xcore.xcol14.xc9.qb)=0
+.ic v(xcore.xcol15.xc9.q)={vdd} v(xcore.xcol15.xc9.qb)=0
+.ic v(xcore.xcol0.xc10.q)={vdd} v(xcore.xcol0.xc10.qb)=0
+.ic v(xcore.xcol1.xc10.q)={vdd} v(xcore.xcol1.xc10.qb)=0
+.ic v(xcore.xcol2.xc10.q)={vdd} v(xcore.xcol2.xc10.qb)=0
+.ic v(xcore.xcol3.xc10.q)={vdd} v(xcore.xcol3.xc10.qb)=0
+.ic v(xcore.xcol4.xc10.q)={vdd} v(xcore.xcol4.xc10.qb)=0
+.ic v(xcore.xcol5.xc10.q)={vdd} v(xcore.xcol5.xc10.qb)=0
+.ic v(xcore.xcol6.xc10.q)={vdd} v(xcore.xcol6.xc10.qb)=0
+.ic v(xcore.xcol7.xc10.q)={vdd} v(xcore.xcol7.xc10.qb)=0
+.ic v(xcore.xcol8.xc10.q)={vdd} v(xcore.xcol8.xc10.qb)=0
+.ic v(xcore.xcol9.xc10.q)={vdd} v(xcore.xcol9.xc10.qb)=0
+.ic v(xcore.xcol10.xc10.q)={vdd} v(xcore.xcol10.xc10.qb)=0
+.ic v(xcore.xcol11.xc10.q)={vdd} v(xcore.xcol11.xc10.qb)=0
+.ic v(xcore.xcol12.xc10.q)={vdd} v(xcore.xcol12.xc10.qb)=0
+.ic v(xcore.xcol13.xc10.q)={vdd} v(xcore.xcol13.xc10.qb)=0
+.ic v(xcore.xcol14.xc10.q)={vdd} v(xcore.xcol14.xc10.qb)=0
+.ic v(xcore.xcol15.xc10.q)={vdd} v(xcore.xcol15.xc10.qb)=0
+.ic v(xcore.xcol0.xc11.q)={vdd} v(xcore.xcol0.xc11.qb)=0
+.ic v(xcore.xcol1.xc11.q)={vdd} v(xcore.xcol1.xc11.qb)=0
+.ic v(xcore.xcol2.xc11.q)={vdd} v(xcore.xcol2.xc11.qb)=0
+.ic v(xcore.xcol3.xc11.q)={vdd} v(xcore.xcol3.xc11.qb)=0
+.ic v(xcore.xcol4.xc11.q)={vdd} v(xcore.xcol4.xc11.qb)=0
+.ic v(xcore.xcol5.xc11.q)={vdd} v(xcore.xcol5.xc11.qb)=0
+.ic v(xcore.xcol6.xc11.q)={vdd} v(xcore.xcol6.xc11.qb)=0
+.ic v(xcore.xcol7.xc11.q)={vdd} v(xcore.xcol7.xc11.qb)=0
+.ic v(xcore.xcol8.xc11.q)={vdd} v(xcore.xcol8.xc11.qb)=0
+.ic v(xcore.xcol9.xc11.q)={vdd} v(xcore.xcol9.xc11.qb)=0
+.ic v(xcore.xcol10.xc11.q)={vdd} v(xcore.xcol10.xc11.qb)=0
+.ic v(xcore.xcol11.xc11.q)={vdd} v(xcore.xcol11.xc11.qb)=0
+.ic v(xcore.xcol12.xc11.q)={vdd} v(xcore.xcol12.xc11.qb)=0
+.ic v(xcore.xcol13.xc11.q)={vdd} v(xcore.xcol13.xc11.qb)=0
+.ic v(xcore.xcol14.xc11.q)={vdd} v(xcore.xcol14.xc11.qb)=0
+.ic v(xcore.xcol15.xc11.q)={vdd} v(xcore.xcol15.xc11.qb)=0
+.ic v(xcore.xcol0.xc12.q)={vdd} v(xcore.xcol0.xc12.qb)=0
+.ic v(xcore.xcol1.xc12.q)={vdd} v(xcore.xcol1.xc12.qb)=0
+.ic v(xcore.xcol2.xc12.q)={vdd} v(xcore.xcol2.xc12.qb)=0
+.ic v(xcore.xcol3.xc12.q)={vdd} v(xcore.xcol3.xc12.qb)=0
+.ic v(xcore.xcol4.xc12.q)={vdd} v(xcore.xcol4.xc12.qb)=0
+.ic v(xcore.xcol5.xc12.q)={vdd} v(xcore.xcol5.xc12.qb)=0
+.ic v(xcore.xcol6.xc12.q)={vdd} v(xcore.xcol6.xc12.qb)=0
+.ic v(xcore.xcol7.xc12.q)={vdd} v(xcore.xcol7.xc12.qb)=0
+.ic v(xcore.xcol8.xc12.q)={vdd} v(xcore.xcol8.xc12.qb)=0
+.ic v(xcore.xcol9.xc12.q)={vdd} v(xcore.xcol9.xc12.qb)=0
+.ic v(xcore.xcol10.xc12.q)={vdd} v(xcore.xcol10.xc12.qb)=0
+.ic v(xcore.xcol11.xc12.q)={vdd} v(xcore.xcol11.xc12.qb)=0
+.ic v(xcore.xcol12.xc12.q)={vdd} v(xcore.xcol12.xc12.qb)=0
+.ic v(xcore.xcol13.xc12.q)={vdd} v(xcore.xcol13.xc12.qb)=0
+.ic v(xcore.xcol14.xc12.q)={vdd} v(xcore.xcol14.xc12.qb)=0
+.ic v(xcore.xcol15.xc12.q)={vdd} v(xcore.xcol15.xc12.qb)=0
+.ic v(xcore.xcol0.xc13.q)={vdd} v(xcore.xcol0.xc13.qb)=0
+.ic v(xcore.xcol1.xc13.q)={vdd} v(xcore.xcol1.xc13.qb)=0
+.ic v(xcore.xcol2.xc13.q)={vdd} v(xcore.xcol2.xc13.qb)=0
+.ic v(xcore.xcol3.xc13.q)={vdd} v(xcore.xcol3.xc13.qb)=0
+.ic v(xcore.xcol4.xc13.q)={vdd} v(xcore.xcol4.xc13.qb)=0
+.ic v(xcore.xcol5.xc13.q)={vdd} v(xcore.xcol5.xc13.qb)=0
+.ic v(xcore.xcol6.xc13.q)={vdd} v(xcore.xcol6.xc13.qb)=0
+.ic v(xcore.xcol7.xc13.q)={vdd} v(xcore.xcol7.xc13.qb)=0
+.ic v(xcore.xcol8.xc13.q)={vdd} v(xcore.xcol8.xc13.qb)=0
+.ic v(xcore.xcol9.xc13.q)={vdd} v(xcore.xcol9.xc13.qb)=0
+.ic v(xcore.xcol10.xc13.q)={vdd} v(xcore.xcol10.xc13.qb)=0
+.ic v(xcore.xcol11.xc13.q)={vdd} v(xcore.xcol11.xc13.qb)=0
+.ic v(xcore.xcol12.xc13.q)={vdd} v(xcore.xcol12.xc13.qb)=0
+.ic v(xcore.xcol13.xc13.q)={vdd} v(xcore.xcol13.xc13.qb)=0
+.ic v(xcore.xcol14.xc13.q)={vdd} v(xcore.xcol14.xc13.qb)=0
+.ic v(xcore.xcol15.xc13.q)={vdd} v(xcore.xcol15.xc13.qb)=0
+.ic v(xcore.xcol0.xc14.q)={vdd} v(xcore.xcol0.xc14.qb)=0
+.ic v(xcore.xcol1.xc14.q)={vdd} v(xcore.xcol1.xc14.qb)=0
+.ic v(xcore.xcol2.xc14.q)={vdd} v(xcore.xcol2.xc14.qb)=0
+.ic v(xcore.xcol3.xc14.q)={vdd} v(xcore.xcol3.xc14.qb)=0
+.ic v(xcore.xcol4.xc14.q)={vdd} v(xcore.xcol4.xc14.qb)=0
+.ic v(xcore.xcol5.xc14.q)={vdd} v(xcore.xcol5.xc14.qb)=0
+.ic v(xcore.xcol6.xc14.q)={vdd} v(xcore.xcol6.xc14.qb)=0
+.ic v(xcore.xcol7.xc14.q)={vdd} v(xcore.xcol7.xc14.qb)=0
+.ic v(xcore.xcol8.xc14.q)={vdd} v(xcore.xcol8.xc14.qb)=0
+.ic v(xcore.xcol9.xc14.q)={vdd} v(xcore.xcol9.xc14.qb)=0
+.ic v(xcore.xcol10.xc14.q)={vdd} v(xcore.xcol10.xc14.qb)=0
+.ic v(xcore.xcol11.xc14.q)={vdd} v(xcore.xcol11.xc14.qb)=0
+.ic v(xcore.xcol12.xc14.q)={vdd} v(xcore.xcol12.xc14.qb)=0
+.ic v(xcore.xcol13.xc14.q)={vdd} v(xcore.xcol13.xc14.qb)=0
+.ic v(xcore.xcol14.xc14.q)={vdd} v(xcore.xcol14.xc14.qb)=0
+.ic v(xcore.xcol15.xc14.q)={vdd} v(xcore.xcol15.xc14.qb)=0
+.ic v(xcore.xcol0.xc15.q)={vdd} v(xcore.xcol0.xc15.qb)=0
+.ic v(xcore.xcol1.xc15.q)={vdd} v(xcore.xcol1.xc15.qb)=0
+.ic v(xcore.xcol2.xc15.q)={vdd} v(xcore.xcol2.xc15.qb)=0
+.ic v(xcore.xcol3.xc15.q)={vdd} v(xcore.xcol3.xc15.qb)=0
+.ic v(xcore.xcol4.xc15.q)={vdd} v(xcore.xcol4.xc15.qb)=0
+.ic v(xcore.xcol5.xc15.q)={vdd} v(xcore.xcol5.xc15.qb)=0
+.ic v(xcore.xcol6.xc15.q)={vdd} v(xcore.xcol6.xc15.qb)=0
+.ic v(xcore.xcol7.xc15.q)={vdd} v(xcore.xcol7.xc15.qb)=0
+.ic v(xcore.xcol8.xc15.q)={vdd} v(xcore.xcol8.xc15.qb)=0
+.ic v(xcore.xcol9.xc15.q)={vdd} v(xcore.xcol9.xc15.qb)=0
+.ic v(xcore.xcol10.xc15.q)={vdd} v(xcore.xcol10.xc15.qb)=0
+.ic v(xcore.xcol11.xc15.q)={vdd} v(xcore.xcol11.xc15.qb)=0
+.ic v(xcore.xcol12.xc15.q)={vdd} v(xcore.xcol12.xc15.qb)=0
+.ic v(xcore.xcol13.xc15.q)={vdd} v(xcore.xcol13.xc15.qb)=0
+.ic v(xcore.xcol14.xc15.q)={vdd} v(xcore.xcol14.xc15.qb)=0
+.ic v(xcore.xcol15.xc15.q)={vdd} v(xcore.xcol15.xc15.qb)=0
+.ic v(xcore.xcol0.xsa.qi)={vdd} v(xcore.xcol0.xsa.qn)=0
+.ic v(xcore.xcol1.xsa.qi)={vdd} v(xcore.xcol1.xsa.qn)=0
+.ic v(xcore.xcol2.xsa.qi)={vdd} v(xcore.xcol2.xsa.qn)=0
+.ic v(xcore.xcol3.xsa.qi)={vdd} v(xcore.xcol3.xsa.qn)=0
+.ic v(xcore.xcol4.xsa.qi)={vdd} v(xcore.xcol4.xsa.qn)=0
+.ic v(xcore.xcol5.xsa.qi)={vdd} v(xcore.xcol5.xsa.qn)=0
+.ic v(xcore.xcol6.xsa.qi)={vdd} v(xcore.xcol6.xsa.qn)=0
+.ic v(xcore.xcol7.xsa.qi)={vdd} v(xcore.xcol7.xsa.qn)=0
+.ic v(xcore.xcol8.xsa.qi)={vdd} v(xcore.xcol8.xsa.qn)=0
+.ic v(xcore.xcol9.xsa.qi)={vdd} v(xcore.xcol9.xsa.qn)=0
+.ic v(xcore.xcol10.xsa.qi)={vdd} v(xcore.xcol10.xsa.qn)=0
+.ic v(xcore.xcol11.xsa.qi)={vdd} v(xcore.xcol11.xsa.qn)=0
+.ic v(xcore.xcol12.xsa.qi)={vdd} v(xcore.xcol12.xsa.qn)=0
+.ic v(xcore.xcol13.xsa.qi)={vdd} v(xcore.xcol13.xsa.qn)=0
+.ic v(xcore.xcol14.xsa.qi)={vdd} v(xcore.xcol14.xsa.qn)=0
+.ic v(xcore.xcol15.xsa.qi)={vdd} v(xcore.xcol15.xsa.qn)=0
+
+* ANALYSIS
+* The average is taken 50 ns after the last access, once every node has settled.
+.save v(clk) i(vdd)
+.tran 0.1n 120n
+.meas tran i_avg avg i(vdd) from=100n to=120n
+.meas tran i_standby_ua param='-i_avg*1e6'
+.end

@@ -1,0 +1,30 @@
+Design notes
+============
+
+Each note records a design failure met while building the macro, with its cause and the fix.
+
+
+Write margin read low with a fast bitline ramp
+----------------------------------------------
+
+The first `wm` bench ramped the bitline at 10 mV/ns, and the flip lagged the static trip point, so `wm_mv` read 5 to 15 mV low (407 against 412 mV at fs_cold, 627 against 636 mV at tt). The ramp now falls at 2 mV/ns, where halving the rate again moves the figure by about 1 mV.
+
+Sense amplifier favoured the stored bit
+---------------------------------------
+
+The first sense amplifier drove its set-reset latch through the upper device of each NAND stack, so the input load on OUT_L and OUT_R depended on the stored bit. A scratch sense bench at fs_cold read the stored value against a 5 mV split of the other sign, and 30 seeds at a 30 mV split all failed. OUT_L and OUT_R now gate the grounded device of each stack, the nominal decision is correct at 2 mV, and 25 of 30 seeds resolve 30 mV.
+
+Write driver too slow for the footer release
+--------------------------------------------
+
+With the WR line gating both 2.5 um stacks directly, the write draft of the `nbl` circuit at fs_cold brought the low bitline to 50 mV only 0.56 ns after WR, later than NBL_HOLD fell, so the kick started from a charged bitline and reached -104 mV. Each write driver now has its own skewed two-inverter WR buffer, which also cuts the WR load from 5.2 to 2.0 fF a column, and the bitline reaches 50 mV about 0.3 ns after WR at fs_cold.
+
+Negative bitline shallow at fs_cold
+-----------------------------------
+
+With a 2.5 x 2.5 um coupling capacitor and a 5 x 5 um ballast the `nbl` circuit reached -123 mV at fs_cold and -239 mV at sf_hot. The written cell is still flipping when the footer opens, so the kick starts from about +30 mV. A 3 x 3 um coupling capacitor with a 6 x 6 um ballast keeps the ratio and adds charge, and gives -149 mV at fs_cold and -259 mV at sf_hot.
+
+Write margin moved with the time step
+-------------------------------------
+
+The slower ramp did not settle `wm`: with a 1 ns maximum step the figure moved by up to 20 mV (fs_cold, tt, ss_cold), because the state drifts slowly near the trip point and the integration error decides when it crosses over. The bench now sweeps BL by DC from the Q-high state, driven at the cell's pin, since a series resistor made the pin jump at the flip and the measure interpolated between the two levels. Steps of 0.9, 0.45 and 0.18 mV now agree within 0.6 mV at every corner.

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it and reported only faults that they could show. The table keeps each finding, its
+severity, the fix taken into the plan (or the reason for none) and the test or run that covers it
+now. A run named here is a bench of ``signoff/darsa.toml`` unless it says otherwise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input latches reopened at the falling clock while a wordline was still up. A read of one
+       row followed by a write of another, with inputs changing 1 ns after the edge, let WR and the
+       data gates rise before the old wordline fell, so the read row was overwritten.
+     - high
+     - The input registers close at the rising edge and reopen only after the wordline is down, WR
+       is off and PCH_B is low.
+     - ``macro`` (every read of word k is followed by a write of word k + 2 and a read of k + 1,
+       address and data complemented outside their setup and hold window, ``nbl_dis`` 0 and 1,
+       every corner)
+   * - R2
+     - The cell being written cancels the negative bitline. With a small coupling capacitor the
+       fighting pull-up drives the floating NBL node back to ground within 0.1 to 0.2 ns, and the
+       bitline then rises above ground with the footer off.
+     - high
+     - The coupling capacitor is sized for charge at fs_cold, the ballast capacitor sets the ratio,
+       and a timer tap turns the footer back on before the wordline falls.
+     - ``nbl`` with the selected cell flipping, every corner; ``write`` with 200 seeds, every corner
+   * - R3
+     - The output latch closed on the same edge that resets the sense amplifier, so Q could keep the
+       reset level.
+     - medium
+     - A set-reset latch on the amplifier's two outputs.
+     - ``macro`` samples Q before each next edge, after reads and through the following writes,
+       every corner
+   * - R4
+     - The write bench had no source for the kick, because the kick taps are in the timer.
+     - medium
+     - ``write`` and ``nbl`` hold the column, ``control`` with its ``timer`` and one decoder row.
+     - ``write`` prints the wordline-to-kick delay (``t_kick_ns``)
+   * - R5
+     - With one word a row the checkerboard depends on A[0] alone, so a stuck upper address bit
+       leaves words unwritten while every read still returns the expected data.
+     - medium
+     - ``macro`` also counts storage nodes that differ from the pattern after the writes.
+     - ``macro`` (storage checks of all 256 cells)
+   * - R6
+     - A synchronous controller reset needs a running clock, so the standby bench leaves the
+       controller at its power-up state.
+     - medium
+     - Reset asserted by BIST_START low and released through a two-flop synchroniser.
+     - Not built yet: the March C- controller is on the pending list.
+   * - R7
+     - NBL_DIS changing in the clock-high phase lifted a kicked bitline or delayed the kick.
+     - low
+     - NBL_DIS is registered with WEN.
+     - ``macro`` drives NBL_DIS to the other level 1 ns after each edge and back 2 ns after the
+       clock falls
+   * - R8
+     - Standby closed only without the speed exemption: about 59 um of short off PMOS leaked
+       6.4 uA at ff, 1.95 V, 105 C.
+     - medium
+     - Every PMOS that is off in standby has L of 0.18 um or more.
+     - ``standby`` at 1.95 V and 105 C, every corner
+   * - R9
+     - The bitline estimate was too low (12 to 15 fF against 22 to 29 fF), which made the NBL depth
+       too shallow.
+     - medium
+     - Bitline and NBL node estimated at 22 to 29 fF; the ballast capacitor sets the ratio.
+     - ``nbl`` at every corner on the schematic with estimated wire loads
+   * - R10
+     - The read SNM budget ignored the kit's mismatch (threshold sigma near 64 mV at 0.42/0.15 um).
+     - medium
+     - Cell sized for mismatch, with a longer access device and a single-finger pull-down.
+     - ``snm`` with 200 seeds at every corner (the read SNM goals)
+   * - R11
+     - The sign-off's CPU time was under-estimated.
+     - medium
+     - Budget restated at about 50 minutes on 8 cores; function runs hold ``darsa_core`` alone and
+       the macro runs start first.
+     - Measured times of one macro run at ss_cold and of the whole CI run, in the README
+   * - R12
+     - The planned sf and fs corners were swapped relative to this kit's model sections.
+     - high
+     - Corners renamed and reassigned (fs_cold, sf_hot).
+     - The locked corner list; ``write`` and ``nbl`` at fs_cold and sf_hot

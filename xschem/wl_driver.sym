@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -40 -40 40 40 {}
+L 4 -60 -20 -40 -20 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=A dir=in}
+T {A} -35 -28 0 0 0.15 0.15 {}
+L 4 60 -20 40 -20 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=WL dir=out}
+T {WL} 35 -28 0 1 0.15 0.15 {}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+T {VDD} -8 -36 0 0 0.15 0.15 {}
+L 4 0 60 0 40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {VSS} -8 22 0 0 0.15 0.15 {}
+T {@name} -40 -75 0 0 0.2 0.2 {}
+T {@symname} -40 45 0 0 0.2 0.2 {}
