@@ -28,3 +28,18 @@ Write margin moved with the time step
 -------------------------------------
 
 The slower ramp did not settle `wm`: with a 1 ns maximum step the figure moved by up to 20 mV (fs_cold, tt, ss_cold), because the state drifts slowly near the trip point and the integration error decides when it crosses over. The bench now sweeps BL by DC from the Q-high state, driven at the cell's pin, since a series resistor made the pin jump at the flip and the measure interpolated between the two levels. Steps of 0.9, 0.45 and 0.18 mV now agree within 0.6 mV at every corner.
+
+Input register too slow for a falling input
+-------------------------------------------
+
+In a scratch setup bench at ss_cold a falling address input needed about 0.8 ns before the clock to be captured, because the minimum-width PMOS stack of the multiplexer and the 0.42 um input gate charged the storage node slowly. The multiplexer stacks and the input gate are now twice as wide, and the same bench captures a falling input that arrives 0.41 ns before the clock, with the hold time still below zero at ff_hot.
+
+Sense offset search stalled near the offset
+-------------------------------------------
+
+The first `sense` bench required OUT_L and OUT_R to differ by half the supply at the end of every bisection step. At fs_cold one seeded amplifier met a step 0.1 mV from its offset and was still regenerating 1.5 ns after SAE, so the run ended without a figure. Each step now reads only which of OUT_L and OUT_R is lower, and the search fails only when its decisions never bracket the offset.
+
+Kick released together with WR
+------------------------------
+
+The first control block released NBL_KICK and WR from the same delayed clock, and in a scratch sequence bench at ff_hot NBL_KICK began to rise only 6 ps after WR had fallen to 90%, so the order at the end of a write was not assured. NBL_KICK is now released by its own gate on a tap two stages further down the falling-edge chain, and PCH_B moved two stages later to stay last. The same bench now shows at least 77 ps between WR at 90% and NBL_KICK at 10% at every corner.

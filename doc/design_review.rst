@@ -94,3 +94,44 @@ Findings of the first review
      - high
      - Corners renamed and reassigned (fs_cold, sf_hot).
      - The locked corner list; ``write`` and ``nbl`` at fs_cold and sf_hot
+
+Cases from the second review
+----------------------------
+
+A second review read the plan and the specification and simulated nothing. Each case was then
+checked against the built design with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No bench held the bitline split at SAE against the sense amplifier's offset. With SAE fired
+       by an inverter chain and no mismatch in the core runs, an early SAE tap passes every row
+       while many columns would misread on silicon.
+     - medium
+     - A seeded read bench of the column with ``control``, ``timer`` and one decoder row finds
+       this amplifier's own offset by bisection in the same mismatch draw.
+     - ``sense`` with 50 seeds at every corner, and the goals ``sense_margin_4sigma_*``
+       (mean minus 4 sigma of the margin above 0 mV)
+   * - S2
+     - The plan gave a hold time but no setup time. An address that settles in the predecoder
+       after WL_EN rises pulses the previous word's wordline, and ``macro``, with inputs changing
+       1 ns after the edge, gave 19 ns of setup.
+     - medium
+     - A setup time of 2 ns and a hold time of 0.1 ns are stated with the ports, and ``macro``
+       holds address and data valid only in that window, with their complement outside it.
+     - ``macro`` at every corner
+   * - S3
+     - Nothing runs the March C- controller into the transistor core, so a swapped test address
+       bit or an inverted test WEN leg passes every row.
+     - medium
+     - Not built yet. The controller's row on the pending list carries the rule: ``darsa`` at tt
+       with BIST_START high through the first write element and nine addresses of the next,
+       checking the addressed word after each write and that BIST_FAIL stays low.
+     - Pending (``darsa_bist``)

@@ -1,5 +1,3 @@
-* Row decoder: two 2-to-4 predecoders, a NAND3 and a wordline driver for each word
-
 .subckt decoder A0 A0B A1 A1B A2 A2B A3 A3B WL_EN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
@@ -23,8 +21,8 @@ xhigh_inv1 high_b1 HIGH1 VDD VSS inverter
 xhigh_inv2 high_b2 HIGH2 VDD VSS inverter
 xhigh_inv3 high_b3 HIGH3 VDD VSS inverter
 
-* WIRE ESTIMATES
-* Each predecode line runs the height of the 16 rows (about 50 um of metal1).
+* ESTIMATED WIRE LOADS
+* Estimates, not extracted. Each predecode line runs the height of the 16 rows, about 50 um of metal1.
 clow0 LOW0 VSS 10f
 clow1 LOW1 VSS 10f
 clow2 LOW2 VSS 10f
@@ -33,7 +31,7 @@ chigh0 HIGH0 VSS 10f
 chigh1 HIGH1 VSS 10f
 chigh2 HIGH2 VSS 10f
 chigh3 HIGH3 VSS 10f
-* WL_EN from the control block up the 16 rows (about 100 um), estimate
+* Estimate, not extracted. WL_EN runs from the control block up the 16 rows, about 100 um.
 cwl_en WL_EN VSS 20f
 
 * WORD SELECT, word = 4 * A[3:2] + A[1:0]

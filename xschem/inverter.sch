@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -110 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -80 0 1 {name=l2 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l3 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {drives four NAND3 inputs and the predecode wire; L 0.18 because off in standby with A high} 60 -100 0 0 0.2 0.2 {}
+T {drives four NAND3 inputs and the predecode wire; address state is arbitrary in standby, so L 0.18} 60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2
 W=0.84
 L=0.15

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 220 80 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {long channel for delay} 260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MP3
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,10 +98,10 @@ C {devices/lab_pin.sym} 420 -110 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 -80 0 1 {name=l18 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l19 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 420 -80 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {long channel for delay} 460 -100 0 0 0.2 0.2 {}
+T {shorter, trims KICK_T} 460 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=MN3
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 420 50 0 0 {name=l21 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 380 80 0 1 {name=l22 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 420 110 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 80 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {long channel for delay} 460 60 0 0 0.2 0.2 {}
+T {shorter, trims KICK_T} 460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -80 0 0 {name=MP4
 W=0.84
 L=0.18
@@ -233,8 +233,8 @@ C {devices/lab_pin.sym} 1020 110 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 80 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {long channel for delay} 1060 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MP7
-W=0.84
-L=0.18
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,10 +250,10 @@ C {devices/lab_pin.sym} 1220 -110 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 -80 0 1 {name=l50 sig_type=std_logic lab=s6}
 C {devices/lab_pin.sym} 1220 -50 0 0 {name=l51 sig_type=std_logic lab=s7}
 C {devices/lab_pin.sym} 1220 -80 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {restores the edge} 1260 -100 0 0 0.2 0.2 {}
+T {long channel for delay} 1260 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MN7
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1220 50 0 0 {name=l53 sig_type=std_logic lab=s7}
 C {devices/lab_pin.sym} 1180 80 0 1 {name=l54 sig_type=std_logic lab=s6}
 C {devices/lab_pin.sym} 1220 110 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 80 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {restores the edge} 1260 60 0 0 0.2 0.2 {}
+T {long channel for delay} 1260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -80 0 0 {name=MP8
 W=0.84
 L=0.18
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 420 480 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {long channel for delay} 460 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MP12
 W=0.42
-L=1.0
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,10 +440,10 @@ C {devices/lab_pin.sym} 620 290 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 320 0 1 {name=l90 sig_type=std_logic lab=s11}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l91 sig_type=std_logic lab=s12}
 C {devices/lab_pin.sym} 620 320 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {long channel for delay} 660 300 0 0 0.2 0.2 {}
+T {shorter, trims RET_T} 660 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MN12
 W=0.42
-L=1.0
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 620 450 0 0 {name=l93 sig_type=std_logic lab=s12}
 C {devices/lab_pin.sym} 580 480 0 1 {name=l94 sig_type=std_logic lab=s11}
 C {devices/lab_pin.sym} 620 510 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {long channel for delay} 660 460 0 0 0.2 0.2 {}
+T {shorter, trims RET_T} 660 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 320 0 0 {name=MP13
 W=0.84
 L=0.18
