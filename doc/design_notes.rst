@@ -1,13 +1,13 @@
 Design notes
 ============
 
-Each note records a design failure met while building the macro, with its cause and the fix.
+We keep one note for each design failure met while building the macro, with its cause and the fix. Figures come from schematic runs at the corner named.
 
 
 Write margin read low with a fast bitline ramp
 ----------------------------------------------
 
-The first `wm` bench ramped the bitline at 10 mV/ns, and the flip lagged the static trip point, so `wm_mv` read 5 to 15 mV low (407 against 412 mV at fs_cold, 627 against 636 mV at tt). The ramp now falls at 2 mV/ns, where halving the rate again moves the figure by about 1 mV.
+The first ``wm`` bench ramped the bitline at 10 mV/ns, and the flip lagged the static trip point, so ``wm_mv`` read 5 to 15 mV low (407 against 412 mV at fs_cold, 627 against 636 mV at tt). A slower ramp of 2 mV/ns was tried next, and the note below records why that did not settle the figure either.
 
 Sense amplifier favoured the stored bit
 ---------------------------------------
@@ -17,17 +17,17 @@ The first sense amplifier drove its set-reset latch through the upper device of 
 Write driver too slow for the footer release
 --------------------------------------------
 
-With the WR line gating both 2.5 um stacks directly, the write draft of the `nbl` circuit at fs_cold brought the low bitline to 50 mV only 0.56 ns after WR, later than NBL_HOLD fell, so the kick started from a charged bitline and reached -104 mV. Each write driver now has its own skewed two-inverter WR buffer, which also cuts the WR load from 5.2 to 2.0 fF a column, and the bitline reaches 50 mV about 0.3 ns after WR at fs_cold.
+With the WR line gating both 2.5 um stacks directly, the write draft of the ``nbl`` circuit at fs_cold brought the low bitline to 50 mV only 0.56 ns after WR, later than NBL_HOLD fell, so the kick started from a charged bitline and reached -104 mV. Each write driver now has its own skewed two-inverter WR buffer, which also cuts the WR load from 5.2 to 2.0 fF a column, and the bitline reaches 50 mV about 0.3 ns after WR at fs_cold.
 
 Negative bitline shallow at fs_cold
 -----------------------------------
 
-With a 2.5 x 2.5 um coupling capacitor and a 5 x 5 um ballast the `nbl` circuit reached -123 mV at fs_cold and -239 mV at sf_hot. The written cell is still flipping when the footer opens, so the kick starts from about +30 mV. A 3 x 3 um coupling capacitor with a 6 x 6 um ballast keeps the ratio and adds charge, and gives -149 mV at fs_cold and -259 mV at sf_hot.
+With a 2.5 x 2.5 um coupling capacitor and a 5 x 5 um ballast the ``nbl`` circuit reached -123 mV at fs_cold and -239 mV at sf_hot. The written cell is still flipping when the footer opens, so the kick starts from about +30 mV. A 3 x 3 um coupling capacitor with a 6 x 6 um ballast keeps the ratio and adds charge, and gives -149 mV at fs_cold and -259 mV at sf_hot.
 
 Write margin moved with the time step
 -------------------------------------
 
-The slower ramp did not settle `wm`: with a 1 ns maximum step the figure moved by up to 20 mV (fs_cold, tt, ss_cold), because the state drifts slowly near the trip point and the integration error decides when it crosses over. The bench now sweeps BL by DC from the Q-high state, driven at the cell's pin, since a series resistor made the pin jump at the flip and the measure interpolated between the two levels. Steps of 0.9, 0.45 and 0.18 mV now agree within 0.6 mV at every corner.
+The slower ramp did not settle ``wm``: with a 1 ns maximum step the figure moved by up to 20 mV (fs_cold, tt, ss_cold), because the state drifts slowly near the trip point and the integration error decides when it crosses over. The bench now sweeps BL by DC from the Q-high state, driven at the cell's pin, since a series resistor made the pin jump at the flip and the measure interpolated between the two levels. Steps of 0.9, 0.45 and 0.18 mV now agree within 0.6 mV at every corner.
 
 Input register too slow for a falling input
 -------------------------------------------
@@ -37,7 +37,7 @@ In a scratch setup bench at ss_cold a falling address input needed about 0.8 ns 
 Sense offset search stalled near the offset
 -------------------------------------------
 
-The first `sense` bench required OUT_L and OUT_R to differ by half the supply at the end of every bisection step. At fs_cold one seeded amplifier met a step 0.1 mV from its offset and was still regenerating 1.5 ns after SAE, so the run ended without a figure. Each step now reads only which of OUT_L and OUT_R is lower, and the search fails only when its decisions never bracket the offset.
+The first ``sense`` bench required OUT_L and OUT_R to differ by half the supply at the end of every bisection step. At fs_cold one seeded amplifier met a step 0.1 mV from its offset and was still regenerating 1.5 ns after SAE, so the run ended without a figure. Each step now reads only which of OUT_L and OUT_R is lower, and the search fails only when its decisions never bracket the offset.
 
 Kick released together with WR
 ------------------------------

@@ -36,6 +36,10 @@ Address and data must be valid 2 ns before the rising edge and held 0.1 ns after
 
 RESULTS_TABLE
 
+## Run time
+
+One `signoff sim signoff/darsa.toml macro --corner ss_cold` (four 661 ns runs of the whole core on transistors, in parallel on a machine shared with other runs) took 495 s of wall time, about 8 minutes a run. The other corners took 495 to 551 s. KLU is selected for every run because it cut a short core run from 155 s to 91 s. CI_TIME_LINE
+
 ## Running it
 
 The main testbench writes and reads the checkerboard through the whole core on transistors:
