@@ -34,11 +34,32 @@ Address and data must be valid 2 ns before the rising edge and held 0.1 ns after
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit c2dc661 (`signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). Every one is from the schematic with estimated wire loads, because the column is not drawn yet. Worst means the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Checkerboard and inverse written and read, tt | 0 bits | 0 | tt, both patterns | met |
+| Checkerboard and inverse written and read, every corner | 0 bits | 0 | every corner, both patterns | met |
+| Read access time, clock to Q | at most 6 ns | 3.22 ns | ss_cold | met |
+| Read access time, stretch | at most 4 ns | 3.22 ns | ss_cold | met (stretch) |
+| Every cell written with the assist off, 1.8 V | 0 bits | 0 | tt, both patterns | met (stretch) |
+| Read SNM, mean minus 4 sigma over 200 seeds | at least 30 mV | 296 mV | sf_hot | met |
+| Write time, worst of 200 seeds at 1.5 V | at most 2 ns | 0.20 ns | ss_cold | met |
+| NBL level of the written low bitline | -100 to -300 mV | -129 mV | fs_cold (deepest -235 mV at sf_hot) | met |
+| Unselected cells flipped by the NBL | 0 | 0 | every corner | met |
+| Standby current, 1.95 V and 105 C, `darsa_core` | at most 10 uA | 1.34 uA | fs_cold | met |
+| Average power, 1.8 V, 27 C, 50 MHz | at most 500 uW | 311 uW | tt | met |
+| Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.35 ns | ss_cold | met (project row) |
+| Sense margin (split at SAE less own offset), mean minus 4 sigma over 50 seeds | above 0 mV | 1424 mV | fs_cold | met (project row) |
+| Hold SNM | at least 200 mV | 618 mV | ss_cold | met (project stretch row) |
+| Write margin | at least 100 mV | 419 mV | fs_cold | met (project stretch row) |
+| Model agreement, March C- bench and reset, controller flow | | | | not built, on the pending list |
+
+The standby and power rows run on `darsa_core` alone until the March C- controller exists. The pending list in `signoff/pending` holds every part of the specification that is not built yet: the timed model, the controller and its flow, the drawn column, the datasheet and the planted faults.
 
 ## Run time
 
-One `signoff sim signoff/darsa.toml macro --corner ss_cold` (four 661 ns runs of the whole core on transistors, in parallel on a machine shared with other runs) took 495 s of wall time, about 8 minutes a run. The other corners took 495 to 551 s. KLU is selected for every run because it cut a short core run from 155 s to 91 s. CI_TIME_LINE
+One `signoff sim signoff/darsa.toml macro --corner ss_cold` (four 661 ns runs of the whole core on transistors, in parallel on a machine shared with other runs) took 495 s of wall time, about 8 minutes a run. The other corners took 495 to 551 s. KLU is selected for every run because it cut a 101 ns run of the core at tt from 155 s to 91 s. The whole CI run of that commit took 23 minutes of wall time and 174 CPU-minutes on 8 cores.
 
 ## Running it
 
