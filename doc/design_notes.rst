@@ -43,3 +43,8 @@ Kick released together with WR
 ------------------------------
 
 The first control block released NBL_KICK and WR from the same delayed clock, and in a scratch sequence bench at ff_hot NBL_KICK began to rise only 6 ps after WR had fallen to 90%, so the order at the end of a write was not assured. NBL_KICK is now released by its own gate on a tap two stages further down the falling-edge chain, and PCH_B moved two stages later to stay last. The same bench now shows at least 77 ps between WR at 90% and NBL_KICK at 10% at every corner.
+
+Registered inputs shorted to their pins
+---------------------------------------
+
+The first ``macro`` run at tt counted 488 errors: no word was written and Q never moved. The core's registered nets were named ``cen``, ``a0`` and ``d0`` beside the ports ``CEN``, ``A0`` and ``D0``, and ngspice folds case, so every input register's output was tied to its own pin. The registered nets now carry an ``_r`` suffix, and the same run gives no error.
