@@ -83,7 +83,7 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 | xschem | leaf-cell schematics, netlisted by the Makefile with the PDK's `xschemrc` |
 | sky130A PDK under `$PDK_ROOT` | device models and the kit's standard cells used as testbench drivers and loads |
 | Python 3 with numpy and pytest | the butterfly measurement and its tests |
-| GNU make, rsync | the build and the copy of the locked limits |
+| GNU make, git | the build, and the check that the generated decks are committed as generated |
 
 ## Layout of the repository
 
