@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 420 -110 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 -80 0 1 {name=l18 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l19 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 420 -80 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {shorter, trims KICK_T} 460 -100 0 0 0.2 0.2 {}
+T {sets the KICK_T delay} 460 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=MN3
 W=0.42
 L=0.35
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 420 50 0 0 {name=l21 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 380 80 0 1 {name=l22 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 420 110 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 80 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {shorter, trims KICK_T} 460 60 0 0 0.2 0.2 {}
+T {sets the KICK_T delay} 460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -80 0 0 {name=MP4
 W=0.84
 L=0.18
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 620 290 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 320 0 1 {name=l90 sig_type=std_logic lab=s11}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l91 sig_type=std_logic lab=s12}
 C {devices/lab_pin.sym} 620 320 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {shorter, trims RET_T} 660 300 0 0 0.2 0.2 {}
+T {sets the RET_T delay} 660 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MN12
 W=0.42
 L=0.6
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 620 450 0 0 {name=l93 sig_type=std_logic lab=s12}
 C {devices/lab_pin.sym} 580 480 0 1 {name=l94 sig_type=std_logic lab=s11}
 C {devices/lab_pin.sym} 620 510 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {shorter, trims RET_T} 660 460 0 0 0.2 0.2 {}
+T {sets the RET_T delay} 660 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 320 0 0 {name=MP13
 W=0.84
 L=0.18
