@@ -1,9 +1,13 @@
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+.DELETE_ON_ERROR:
 .PHONY: all netlists clean
-all: netlists benches
+all: netlists benches layout
 
 netlists: $(NETLISTS)
 
@@ -19,10 +23,42 @@ clean:
 test: netlists
 	python3 -m pytest -q tests
 
-CORE_BENCHES := benches/macro.sp benches/standby.sp benches/power.sp
+CORE_BENCHES := benches/macro.sp benches/standby.sp benches/power.sp benches/column_nbl.sp
 
 benches: $(CORE_BENCHES)
 
 # generated decks, committed beside their generator
 $(CORE_BENCHES) &: benches/gen_core_benches.py
 	python3 benches/gen_core_benches.py
+
+# LAYOUT
+# Magic draws the column from its Tcl script in build/layout, where it also leaves
+# each leaf's GDS. A Tcl error leaves no GDS, so the recipe checks for it.
+LEAVES := bitcell precharge write_driver sense_amp
+LAYOUT_SOURCES := layout/column.tcl layout/floorplan.tcl $(LEAVES:%=layout/%.tcl)
+
+.PHONY: layout $(LEAVES:%=layout-%) layout-bitcell_array
+layout: build/layout/column.gds
+
+build/layout/column.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/column.tcl </dev/null >column.log 2>&1
+	@test -s $@ || { tail -20 build/layout/column.log; echo "magic wrote no $@"; exit 1; }
+
+$(LEAVES:%=layout-%): layout-%: layout/%.tcl layout/floorplan.tcl layout/leaf.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.gds
+	cd build/layout && LEAF=$* $(MAGIC) ../../layout/leaf.tcl </dev/null >$*.log 2>&1
+	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; echo "magic wrote no build/layout/$*.gds"; exit 1; }
+
+layout-bitcell_array: layout/bitcell.tcl layout/floorplan.tcl layout/leaf.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/bitcell_array.gds
+	cd build/layout && LEAF=bitcell CELL=bitcell_array $(MAGIC) ../../layout/leaf.tcl </dev/null >bitcell_array.log 2>&1
+	@test -s build/layout/bitcell_array.gds || { tail -20 build/layout/bitcell_array.log; echo "magic wrote no build/layout/bitcell_array.gds"; exit 1; }
+
+# PLOTS
+# The column's picture in the datasheet, rendered from the built GDS.
+doc/column.png: build/layout/column.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py

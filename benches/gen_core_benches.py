@@ -1,4 +1,5 @@
-"""Types out the benches that run the whole core: macro.sp, standby.sp and power.sp.
+"""Types out the benches that run the whole core (macro.sp, standby.sp, power.sp) and the drawn
+column's own negative-bitline bench (column_nbl.sp).
 
 Run from the project root: python3 benches/gen_core_benches.py (the Makefile's target benches).
 """
@@ -12,7 +13,9 @@ CONTROL_DELAY = 1.0  # ns, CEN, WEN and NBL_DIS change this long after an edge
 EDGE = 0.1           # ns, PWL edge of every stimulus
 SAMPLE = 0.2         # ns, outputs are sampled this long before the next edge
 WORDS, BITS = 16, 16
-LATCH = ("xsa.qi", "xsa.qn")  # sense amplifier output latch: high and low while Q is high
+# A 1 ns ceiling on the time step lets the quiet half of each cycle pass in large steps.
+TRAN = ".tran 0.1n %.1fn 0 1n"
+LATCH = ("xsa_qi", "xsa_qn")  # sense amplifier output latch: high and low while Q is high
 TEST_PINS = {"tsel": "0", "tcen": "{vdd}", "twen": "{vdd}", "ta0": "0", "ta1": "0", "ta2": "0", "ta3": "0", "td": "0"}
 
 
@@ -118,7 +121,7 @@ def cell_states(value):
     for word in range(WORDS):
         for bit in range(BITS):
             high = value(word, bit)
-            lines.append(f".ic v(xcore.xcol{bit}.xc{word}.q)={high} v(xcore.xcol{bit}.xc{word}.qb)={complement(high)}")
+            lines.append(f".ic v(xcore.xcol{bit}.xc{word}_q)={high} v(xcore.xcol{bit}.xc{word}_qb)={complement(high)}")
     return lines
 
 
@@ -158,8 +161,9 @@ def macro():
     lines += cell_states(lambda word, bit: level(1 - checker(word, bit)))
     lines += latch_states(lambda bit: level(1 - checker(0, bit)))
 
-    saved = ["clk"] + [f"q{b}" for b in range(BITS)] + [f"xcore.xcol{b}.xc{w}.q" for w in range(WORDS) for b in range(BITS)]
-    lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in saved), f".tran 0.1n {end:.1f}n"]
+    saved = ["clk", "xcore.wl1", "xcore.nbl_kick"] + [f"q{b}" for b in range(BITS)]
+    saved += [f"xcore.xcol{b}.xc{w}_q" for w in range(WORDS) for b in range(BITS)]
+    lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in saved), TRAN % end]
 
     lines += ["",
               "* OUTPUT CHECKS",
@@ -187,7 +191,7 @@ def macro():
     for word in range(WORDS):
         for bit in range(BITS):
             name = f"s_w{word}_b{bit}"
-            lines.append(f".meas tran {name} find v(xcore.xcol{bit}.xc{word}.q) at={end - 0.5:.3f}n")
+            lines.append(f".meas tran {name} find v(xcore.xcol{bit}.xc{word}_q) at={end - 0.5:.3f}n")
             lines.append(f".meas tran e_w{word}_b{bit} param='abs({checker(word, bit)}-pattern) > 0.5 ? ({name} < vdd/2) : ({name} > vdd/2)'")
             terms.append(f"e_w{word}_b{bit}")
 
@@ -213,7 +217,13 @@ def macro():
             running = f"tmax_c{cycle}_b{bit}"
         else:
             running = name
-    lines += [f".meas tran t_access_ns param='{running}*1e9'", ".end"]
+    lines += [f".meas tran t_access_ns param='{running}*1e9'",
+              "",
+              "* KICK DELAY",
+              "* Wordline 1 at 50% to NBL_KICK at 50% in the write of word 1, in seconds. With NBL_DIS high",
+              "* there is no kick, and the measure gives no value.",
+              f".meas tran t_kick trig v(xcore.wl1) val='vdd/2' rise=1 targ v(xcore.nbl_kick) val='vdd/2' td={edge(1, first):.3f}n fall=1",
+              ".end"]
     return lines
 
 
@@ -236,7 +246,7 @@ def standby():
               "* ANALYSIS",
               "* The average is taken 50 ns after the last access, once every node has settled.",
               ".save v(clk) i(vdd)",
-              ".tran 0.1n 120n",
+              TRAN % 120,
               ".meas tran i_avg avg i(vdd) from=100n to=120n",
               ".meas tran i_standby_ua param='-i_avg*1e6'",
               ".end"]
@@ -265,16 +275,164 @@ def power():
               "* ANALYSIS",
               "* Power is averaged over six whole cycles after two cycles of warm-up.",
               ".save v(clk) i(vdd)",
-              f".tran 0.1n {stop + 1:.1f}n",
+              TRAN % (stop + 1),
               f".meas tran i_avg avg i(vdd) from={start:.1f}n to={stop:.1f}n",
               ".meas tran p_avg_uw param='-i_avg*vdd*1e6'",
               ".end"]
     return lines
 
 
+# COLUMN ALONE
+
+# Control edges after each cycle start, in ns, as control and timer place them at tt.
+EDGES = {"pch_b": (0.2, 11.6), "wr": (0.5, 11.0), "wl": (0.7, 10.6), "sae": (1.7, 11.0),
+         "nbl_hold": (0.75, 3.2), "nbl_kick": (0.85, 11.1)}
+
+
+def column_nbl():
+    first = 3.0
+    # cycle 0 writes ones into every cell from power-up, cycle 1 writes word 0
+    # to zero with the assist, and cycles 2 to 17 read the sixteen words back
+    cycles = [("w", "all", 1), ("w", 0, 0)] + [("r", word, None) for word in range(WORDS)]
+    end = edge(len(cycles), first)
+
+    def pulse(points, cycle, name, active="{vdd}", idle="0"):
+        start, stop = EDGES[name]
+        if cycle:
+            points.append((edge(cycle, first) + start, active))
+        points.append((edge(cycle, first) + stop, idle))
+
+    # cycle 0 is already under way at time 0, with its write levels
+    waves = {"pch_b": [(0.0, "{vdd}")], "wr": [(0.0, "{vdd}")], "d": [(0.0, "{vdd}")], "db": [(0.0, "0")],
+             "nbl_hold": [(0.0, "{vdd}")], "nbl_kick": [(0.0, "{vdd}")], "sae": [(0.0, "0")]}
+    waves |= {f"wl{word}": [(0.0, "{vdd}")] for word in range(WORDS)}
+    for cycle, (operation, word, data) in enumerate(cycles):
+        pulse(waves["pch_b"], cycle, "pch_b")
+        for row in range(WORDS):
+            if word in ("all", row):
+                pulse(waves[f"wl{row}"], cycle, "wl")
+        if operation == "w":
+            pulse(waves["wr"], cycle, "wr")
+            if cycle:
+                waves["d"].append((edge(cycle, first) - SETUP, "{vdd}" if data else "0"))
+                waves["db"].append((edge(cycle, first) - SETUP, "0" if data else "{vdd}"))
+            if word != "all":
+                pulse(waves["nbl_hold"], cycle, "nbl_hold", "0", "{vdd}")
+                pulse(waves["nbl_kick"], cycle, "nbl_kick", "0", "{vdd}")
+        else:
+            pulse(waves["sae"], cycle, "sae")
+
+    write = edge(1, first)
+    kick_edge = write + EDGES["nbl_kick"][0]
+    footer = write + EDGES["nbl_hold"][1]
+    ports = " pch_b wr d db nbl_hold nbl_kick sae"
+    lines = ["* DARSA column alone, negative bitline of one write against fifteen cells that hold the disturbed state",
+             ".include ../spice/column.spice",
+             "",
+             "* DRIVER",
+             "* Every control line is driven through two inverters of the testbench's own, because only the",
+             "* column is supplied here.",
+             ".subckt drive in out vdd vss",
+             "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+             "xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+             "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+             "xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
+             ".ends drive",
+             "",
+             "* SUPPLY",
+             "* The column and its drivers power up with every wordline high, WR high and D high, so the",
+             "* write driver holds BLB low while the cells come up and every cell starts at 1 without an",
+             "* initial condition on an inner node.",
+             "vdd vdd 0 pwl(0 0 1n {vdd})",
+             "",
+             "* COLUMN",
+             "xcol " + " ".join(f"wl{word}" for word in range(WORDS)) + ports + " q vdd 0 column",
+             "xload_p qload q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+             "xload_n qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+             "* Estimate, not extracted: Q's wire to the macro's output pin.",
+             "cq q 0 10f",
+             "",
+             "* STIMULUS",
+             "* The second cycle writes word 0 to 0 with the assist, so BL goes below ground under the",
+             "* fifteen cells that hold 1 on BL. The last sixteen cycles read every word back through Q."]
+    for name, points in waves.items():
+        lines += [f"v{name} {name}_src 0 {pwl(points)}", f"xdrive_{name} {name}_src {name} vdd 0 drive"]
+    lines += ["",
+              "* CAPACITANCE COLUMN",
+              "* A second copy of the column, held idle from a steady supply (precharge on, footer on, kick",
+              "* high, wordlines low), gives the small-signal capacitance of BL and of the NBL node from the",
+              "* operating point of the same netlist.",
+              "vdd_idle vdd_idle 0 {vdd}",
+              "xidle " + " ".join("0" for word in range(WORDS)) + " 0 0 0 vdd_idle vdd_idle vdd_idle 0 q_idle vdd_idle 0 column",
+              "iprobe_bl 0 xidle.bl dc 0 ac 0",
+              "iprobe_nbl 0 xidle.nbl dc 0 ac 0",
+              "* Ck from the kit's MIM model at this corner, for the drawn 3 x 3 um plate.",
+              "vck ck_ff 0 {1e15*sw_cap_mim_ca*(3 + 1e6*sw_cap_mim_dw)*(3 + 1e6*sw_cap_mim_dw)}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "",
+              "* CAPACITANCES",
+              "* BL is read at 100 GHz, where BLB behind the equaliser is an AC ground. The NBL node is read",
+              "* at 100 MHz, where the kick inverter holds the lower plate of Ck, so the figure holds Ck, Cb",
+              "* and the node's own Cn.",
+              "alter iprobe_bl acmag = 1",
+              "ac lin 1 100e9 100e9",
+              "let capacitance = imag(1/v(xidle.bl))/(2*pi*100e9)*1e15",
+              'set c_bl_ff = "$&capacitance"',
+              "alter iprobe_bl acmag = 0",
+              "alter iprobe_nbl acmag = 1",
+              "ac lin 1 100e6 100e6",
+              "let capacitance = imag(1/v(xidle.nbl))/(2*pi*100e6)*1e15",
+              'set c_nbl_ff = "$&capacitance"',
+              'echo "c_bl_ff = $c_bl_ff"',
+              'echo "c_nbl_ff = $c_nbl_ff"',
+              "",
+              "* TRANSIENT",
+              "save v(vdd_idle) v(q) v(nbl_kick) v(xcol.bl) v(xcol.nbl) v(ck_ff)",
+              f"tran 20p {end:.1f}n 0 0.5n",
+              "let half = v(vdd_idle)[0]/2",
+              "let ck_ff = v(ck_ff)[0]",
+              'echo "ck_ff = $&ck_ff"',
+              "",
+              "* NEGATIVE BITLINE",
+              f"meas tran bl_min min v(xcol.bl) from={write:.1f}n to={write + PERIOD:.1f}n",
+              "let v_nbl_mv = bl_min*1e3",
+              'echo "v_nbl_mv = $&v_nbl_mv"',
+              "",
+              "* KICK STEP AGAINST THE RATIO",
+              "* The step is the NBL node's fall from the kick edge to its lowest point before the footer",
+              "* returns. The ratio is VDD*Ck/(Ck + Cb + Cn + Cbl) from the capacitances above.",
+              f"meas tran nbl_start find v(xcol.nbl) when v(nbl_kick)=$&half fall=1 td={write:.1f}n",
+              f"meas tran nbl_low min v(xcol.nbl) from={kick_edge:.2f}n to={footer:.2f}n",
+              "let nbl_step_mv = (nbl_start - nbl_low)*1e3",
+              "let ratio_mv = v(vdd_idle)[0]*ck_ff/($c_nbl_ff + $c_bl_ff)*1e3",
+              "let ratio_error_pct = abs(nbl_step_mv - ratio_mv)/ratio_mv*100",
+              "let nbl_start_mv = nbl_start*1e3",
+              'echo "nbl_start_mv = $&nbl_start_mv"',
+              'echo "nbl_step_mv = $&nbl_step_mv"',
+              'echo "ratio_mv = $&ratio_mv"',
+              'echo "ratio_error_pct = $&ratio_error_pct"',
+              "",
+              "* READ BACK",
+              "* Q is sampled just before each next cycle. Word 0 must read 0 and the fifteen others 1."]
+    flips = []
+    for word in range(WORDS):
+        when = edge(word + 3, first) - SAMPLE
+        lines.append(f"meas tran q_w{word} find v(q) at={when:.2f}n")
+        if word:
+            flips.append(f"(q_w{word} lt half)")
+    lines += ["let written = q_w0 lt half",
+              "let flips = " + " + ".join(flips),
+              'echo "written = $&written"',
+              'echo "flips = $&flips"',
+              ".endc",
+              ".end"]
+    return lines
+
 def main():
     folder = pathlib.Path(__file__).parent
-    for name, lines in (("macro", macro()), ("standby", standby()), ("power", power())):
+    for name, lines in (("macro", macro()), ("standby", standby()), ("power", power()), ("column_nbl", column_nbl())):
         (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -17,23 +17,23 @@ vdb db_src 0 pwl 0 {vdd}
 * INITIAL STATE
 * The selected cell holds 0 and the 15 others hold 1, so their leakage pulls
 * BLB down against the split, and the output latch starts at the opposite value.
-.ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd}
-.ic v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
-.ic v(xcol.xc2.q)={vdd} v(xcol.xc2.qb)=0
-.ic v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
-.ic v(xcol.xc4.q)={vdd} v(xcol.xc4.qb)=0
-.ic v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
-.ic v(xcol.xc6.q)={vdd} v(xcol.xc6.qb)=0
-.ic v(xcol.xc7.q)={vdd} v(xcol.xc7.qb)=0
-.ic v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0
-.ic v(xcol.xc9.q)={vdd} v(xcol.xc9.qb)=0
-.ic v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0
-.ic v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
-.ic v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0
-.ic v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
-.ic v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
-.ic v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
-.ic v(xcol.xsa.qi)={vdd} v(xcol.xsa.qn)=0
+.ic v(xcol.xc0_q)=0 v(xcol.xc0_qb)={vdd}
+.ic v(xcol.xc1_q)={vdd} v(xcol.xc1_qb)=0
+.ic v(xcol.xc2_q)={vdd} v(xcol.xc2_qb)=0
+.ic v(xcol.xc3_q)={vdd} v(xcol.xc3_qb)=0
+.ic v(xcol.xc4_q)={vdd} v(xcol.xc4_qb)=0
+.ic v(xcol.xc5_q)={vdd} v(xcol.xc5_qb)=0
+.ic v(xcol.xc6_q)={vdd} v(xcol.xc6_qb)=0
+.ic v(xcol.xc7_q)={vdd} v(xcol.xc7_qb)=0
+.ic v(xcol.xc8_q)={vdd} v(xcol.xc8_qb)=0
+.ic v(xcol.xc9_q)={vdd} v(xcol.xc9_qb)=0
+.ic v(xcol.xc10_q)={vdd} v(xcol.xc10_qb)=0
+.ic v(xcol.xc11_q)={vdd} v(xcol.xc11_qb)=0
+.ic v(xcol.xc12_q)={vdd} v(xcol.xc12_qb)=0
+.ic v(xcol.xc13_q)={vdd} v(xcol.xc13_qb)=0
+.ic v(xcol.xc14_q)={vdd} v(xcol.xc14_qb)=0
+.ic v(xcol.xc15_q)={vdd} v(xcol.xc15_qb)=0
+.ic v(xcol.xsa_qi)={vdd} v(xcol.xsa_qn)=0
 
 * BITLINE FORCING
 * Test sources, not part of the macro. They are open (1e15 ohm) during the
@@ -46,7 +46,7 @@ rforce_blb force_blb xcol.blb 1e15
 
 .control
 set num_threads=1
-save v(vdd) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xsa.out_l) v(xcol.xsa.out_r)
+save v(vdd) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xsa_out_l) v(xcol.xsa_out_r)
 
 * READ
 * The split is taken in the direction of the stored 0, so a read that goes
@@ -83,7 +83,7 @@ repeat 8
   alter vforce_blb dc = $&level_blb
   tran 20p $step_stop
   let last = length(time) - 1
-  let decision = v(xcol.xsa.out_r)[last] - v(xcol.xsa.out_l)[last]
+  let decision = v(xcol.xsa_out_r)[last] - v(xcol.xsa_out_l)[last]
   if decision > 0
     set high = "$&input"
     set seen_high = 1

@@ -30,6 +30,6 @@ rblb blbdrive blb 1k
 * the time step, because the state drifts slowly near the trip point.
 bmv blmv 0 v=1000*v(bl)
 .save v(blmv) v(xc.q) v(xc.qb)
-.dc vsweep 1 -0.2 -0.5m
+.dc vsweep 1 -0.2 -1m
 .meas dc wm_mv find v(blmv) when v(xc.q)=v(xc.qb) cross=1
 .end

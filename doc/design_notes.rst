@@ -27,7 +27,7 @@ With a 2.5 x 2.5 um coupling capacitor and a 5 x 5 um ballast the ``nbl`` circui
 Write margin moved with the time step
 -------------------------------------
 
-The slower ramp did not settle ``wm``: with a 1 ns maximum step the figure moved by up to 20 mV (fs_cold, tt, ss_cold), because the state drifts slowly near the trip point and the integration error decides when it crosses over. The bench now sweeps BL by DC from the Q-high state, driven at the cell's pin, since a series resistor made the pin jump at the flip and the measure interpolated between the two levels. Steps of 0.9, 0.45 and 0.18 mV now agree within 0.6 mV at every corner.
+The slower ramp did not settle ``wm``: with a 1 ns maximum step the figure moved by up to 20 mV (fs_cold, tt, ss_cold), because the state drifts slowly near the trip point and the integration error decides when it crosses over. The bench now sweeps BL by DC from the Q-high state, driven at the cell's pin, since a series resistor made the pin jump at the flip and the measure interpolated between the two levels. Steps of 0.9, 0.45 and 0.18 mV now agree within 0.6 mV at every corner. For the 200-seed runs at every corner the step was then raised to 1.8 mV at 1.8 V, which moved the nominal figure by at most 0.43 mV at tt, fs_cold and sf_hot and cut a run by a third.
 
 Input register too slow for a falling input
 -------------------------------------------
@@ -48,3 +48,38 @@ Registered inputs shorted to their pins
 ---------------------------------------
 
 The first ``macro`` run at tt counted 488 errors: no word was written and Q never moved. The core's registered nets were named ``cen``, ``a0`` and ``d0`` beside the ports ``CEN``, ``A0`` and ``D0``, and ngspice folds case, so every input register's output was tied to its own pin. The registered nets now carry an ``_r`` suffix, and the same run gives no error.
+
+Write bench counted an unwritten cell as fast
+---------------------------------------------
+
+With NBL_DIS driven from a parameter, ``write`` clamps the write time of a cell that never flips to the rest of the run after the wordline. The first run window ended at 4.5 ns, and at fs_cold, 1.0 V with the assist off the wordline crossed 50% at 2.64 ns, so an unwritten cell reported 1.86 ns and met the 2 ns limit. The run now lasts 5 ns, which keeps the clamp above 2 ns while the wordline rises before 3 ns, true down to 1.0 V at fs_cold.
+
+Disturb sweep ended before the hot cells flipped
+------------------------------------------------
+
+The first ``disturb`` bench swept BL from 0 to -VDD. At tt the cell flipped at -1.43 V, but at sf_hot and ff_hot it still held at -1.95 V and the measure found nothing, which voids the run. In a probe at sf_hot the cell flipped at -2.33 V, at ff_hot at -3.26 V, and at the crossing fs_hot it held to -5 V. The sweep now runs to -5 V, and a cell that still holds there is given -5000 mV. The hot corners are not the weak ones: in the nominal runs the cell flips at -785 mV at ss_cold, -905 mV at fs_cold and -645 mV at the crossing sf_cold (sf, 1.5 V, -40 C).
+
+Sixteen cells written at once by one write driver
+-------------------------------------------------
+
+The column's own ``nbl`` bench sets its background by raising all sixteen wordlines in one write, because a layout fault leaves no inner node to set with ``.ic``. At tt the operating point left every cell at 0, and one write driver could not pull BLB low enough against sixteen pull-ups, so no cell flipped and every read returned 0. The bench now powers the column up with every wordline, WR and D already high, so the write driver holds BLB low while the cells come up and every cell starts at 1. A separate idle copy of the column, on its own steady supply, gives the small-signal capacitances.
+
+Ballast plate too wide for the column
+-------------------------------------
+
+The ballast capacitor was a 6 x 6 um plate. In a 5.40 um column the binding rule is not the capm spacing but capm.2b, which keeps bottom plates 1.2 um apart across the column edge, so a plate can be at most 3.92 um wide. The ballast is now 3.9 x 9.19 um, which keeps (w + 0.15)(l + 0.15) within 0.02% of the 6 x 6 um plate.
+
+Vias too close across abutted columns
+-------------------------------------
+
+The sense amplifier and the write driver each passed DRC alone with via1 cuts centred on the edge VSS tracks, but two abutted columns put those cuts 0.15 um apart against 0.17 um. The cuts now sit 0.09 um inside the sense amplifier's edge, and 0.01 um off the track centre in the write driver, and a three-column scratch array is clean in both decks.
+
+Write driver loaded BL more than BLB
+------------------------------------
+
+In the first drawn write driver the keeper gates crossed on two metal1 jogs at different heights, and the D track ended 0.55 um before the DB track, so BL carried 0.1 fF more than BLB. The keepers are now cross-coupled locally through poly and local interconnect and D and DB end at the same height, which leaves 0.02 fF between the two bitlines.
+
+Footer released before the bitline was low on the extracted column
+------------------------------------------------------------------
+
+With the extracted column in the ``nbl`` slice, the wordline and WR lines carry more than the estimates (15 columns of extracted wire, 2.1 fF a column on WL against 0.5 fF estimated), and the kick tap of the timer, which follows the clock rather than the wordline, came 0.12 ns after WL at tt. The footer opened with BL still at +85 mV at fs_cold and +97 mV at ss_cold, and the written low bitline reached only -48 mV and -76 mV, outside the -100 to -300 mV window. The third timer stage, which sets the kick tap, now has L = 0.7 um instead of 0.35 um, and the three stages after the kick tap have L = 0.35 um instead of 0.5 um, so SAE keeps its place. The slice then gives -129 mV at fs_cold, -158 mV at ss_cold, -199 mV at tt, -209 mV at ff_hot and -251 mV at sf_hot, and SAE at ss_cold fires at 3.34 ns against 3.43 ns before.

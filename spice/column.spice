@@ -20,11 +20,6 @@ xc15 bl blb WL15 VDD VSS bitcell
 
 * PERIPHERY
 xpch bl blb PCH_B VDD precharge
-xwd bl blb D DB WR NBL_HOLD NBL_KICK VDD VSS write_driver
+xwd bl blb D DB WR NBL_HOLD NBL_KICK nbl VDD VSS write_driver
 xsa bl blb SAE Q VDD VSS sense_amp
-
-* BITLINE WIRE
-* Estimate until extraction: 44 um of metal1 at 0.2 fF/um on each bitline.
-cwire_bl bl VSS 8.8f
-cwire_blb blb VSS 8.8f
 .ends column

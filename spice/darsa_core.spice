@@ -52,29 +52,8 @@ xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wr d15_r d15_rb nbl_hold nbl_kick sae Q15 VDD VSS column
 
 * ESTIMATED WIRE LOADS
-* Estimates, not extracted. A wordline crosses 16 columns, about 48 um of metal1 at 0.17 fF/um.
-cwl0 wl0 VSS 8f
-cwl1 wl1 VSS 8f
-cwl2 wl2 VSS 8f
-cwl3 wl3 VSS 8f
-cwl4 wl4 VSS 8f
-cwl5 wl5 VSS 8f
-cwl6 wl6 VSS 8f
-cwl7 wl7 VSS 8f
-cwl8 wl8 VSS 8f
-cwl9 wl9 VSS 8f
-cwl10 wl10 VSS 8f
-cwl11 wl11 VSS 8f
-cwl12 wl12 VSS 8f
-cwl13 wl13 VSS 8f
-cwl14 wl14 VSS 8f
-cwl15 wl15 VSS 8f
-* Estimates, not extracted. Each control line runs about 100 um along the column periphery.
-cw_pch_b pch_b VSS 20f
-cw_wr wr VSS 20f
-cw_sae sae VSS 20f
-cw_nbl_hold nbl_hold VSS 20f
-cw_nbl_kick nbl_kick VSS 20f
+* The wordlines and the column control lines are extracted with each column. The loads below
+* run outside the drawn columns.
 * Estimate, not extracted. OPEN reaches 23 input registers along the macro's edge.
 cw_open open VSS 20f
 * Estimates, not extracted. Each data bit runs from its register to its column, about 30 um.

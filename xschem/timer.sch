@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 220 80 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {long channel for delay} 260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MP3
 W=0.42
-L=0.35
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 420 -80 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {sets the KICK_T delay} 460 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=MN3
 W=0.42
-L=0.35
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 620 80 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {tap driver} 660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=MP5
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 820 -80 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {long channel for delay} 860 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=MN5
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 820 80 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {long channel for delay} 860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -80 0 0 {name=MP6
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 1020 -80 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {long channel for delay} 1060 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 80 0 0 {name=MN6
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 1020 80 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {long channel for delay} 1060 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MP7
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 1220 -80 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {long channel for delay} 1260 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MN7
 W=0.42
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -217,7 +217,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=CKICK model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2400 370 0 0 {name=l45 sig_type=std_logic lab=NBL}
 C {devices/lab_pin.sym} 2400 430 0 0 {name=l46 sig_type=std_logic lab=KICK}
 T {coupling, sized for charge: Ck VDD is twice the fighting pull-up charge at fs_cold; bottom plate on the driven node} 2460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CBALLAST model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CBALLAST model=cap_mim_m3_1 W=3.9 L=9.19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 570 0 0 {name=l47 sig_type=std_logic lab=NBL}
 C {devices/lab_pin.sym} 2400 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {ballast sets the ratio: BL about -150 mV at fs_cold, -260 mV at sf_hot} 2460 580 0 0 0.2 0.2 {}
@@ -304,5 +304,6 @@ C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=DB}
 C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=WR}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=NBL_HOLD}
 C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=NBL_KICK}
+C {devices/iopin.sym} -400 -105 0 0 {name=p10 lab=NBL}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}

@@ -1,0 +1,83 @@
+# One DARSA column: sixteen bitcells, the precharge, the write driver with its
+# two MIM capacitors, and the sense amplifier, stacked on the floorplan's
+# tracks. Run by make layout in build/layout, where it writes column.gds.
+set layout [file dirname [file normalize [info script]]]
+source $layout/floorplan.tcl
+foreach leaf {bitcell precharge write_driver sense_amp} {
+    source $layout/$leaf.tcl
+}
+drc off
+units microns
+
+# LEAVES
+# The kit's search path holds a bitcell_array of its own, so the array is
+# drawn before anything could load that name.
+draw_bitcell_array
+draw_precharge
+draw_write_driver
+draw_sense_amp
+
+# Paint a shape in the column's own cell and label it, so that every port and
+# probed net has a label on metal in the top cell.
+proc pin {name layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+    label $name c $layer
+}
+
+proc place {cell instance y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 ${y}um
+    identify $instance
+    select clear
+}
+
+# STACK
+# The sense amplifier, write driver and precharge abut. The precharge's n-well
+# stops 0.70 um below its top and the array's 0.155 um above its bottom, so a
+# 0.5 um gap keeps the two wells 1.27 um apart, and the tracks cross it.
+set y_sense 0.0
+set y_driver 12.22
+set y_precharge [expr {$y_driver + 17.10}]
+set y_gap [expr {$y_precharge + 3.94}]
+set y_array [expr {$y_gap + 0.50}]
+set height [expr {$y_array + 18.88}]
+
+cellname create column
+load column
+place sense_amp xsa $y_sense
+place write_driver xwd $y_driver
+place precharge xpch $y_precharge
+place bitcell_array xarray $y_array
+
+# Both bitlines cross the gap on their mirror-image tracks, so BL and BLB keep
+# the same metal, length and neighbours from the top cell to the amplifier.
+foreach name {vss_left bl vdd_left vdd_right blb vss_right} {
+    draw_track $name $y_gap $y_array
+}
+
+# LABELS
+# Wordlines on the array's metal1, at the centre line of each row.
+for {set row 0} {$row < 16} {incr row} {
+    set bottom [expr {$y_array + 1.00 + $row * 1.055}]
+    set y [expr {$row % 2 == 0 ? $bottom + 0.85 : $bottom + 1.055 - 0.85}]
+    pin WL$row metal1 2.60 [expr {$y - 0.07}] 2.80 [expr {$y + 0.07}]
+}
+pin PCH_B metal1 0.00 [expr {$y_precharge + 1.62}] 0.30 [expr {$y_precharge + 1.92}]
+pin NBL_HOLD metal1 0.00 [expr {$y_driver + 5.00}] 0.30 [expr {$y_driver + 5.30}]
+pin WR metal1 0.00 [expr {$y_driver + 9.33}] 0.30 [expr {$y_driver + 9.63}]
+pin NBL_KICK metal1 0.00 [expr {$y_driver + 9.84}] 0.30 [expr {$y_driver + 10.14}]
+pin SAE metal1 0.30 [expr {$y_sense + 10.955}] 0.60 [expr {$y_sense + 11.275}]
+pin NBL metal4 2.40 [expr {$y_driver + 1.22}] 3.00 [expr {$y_driver + 1.52}]
+foreach {name lane} {D d DB db Q q VDD vdd_left VSS vss_left} {
+    lassign $track($lane) x0 x1
+    pin $name metal2 $x0 0.00 $x1 0.30
+}
+foreach {name lane} {BL bl BLB blb} {
+    lassign $track($lane) x0 x1
+    pin $name metal2 $x0 $y_gap $x1 $y_array
+}
+
+select top cell
+gds write column.gds
+quit -noprompt

@@ -1,0 +1,32 @@
+# COLUMN FLOORPLAN
+# Every leaf spans the column's full width and stacks with the others, so
+# sixteen columns abut side by side in the macro and share the horizontal
+# lines (wordlines, PCH_B, WR, NBL_HOLD, NBL_KICK, SAE) that cross them edge
+# to edge. Units are um, from the column's lower left corner.
+set column_width 5.40
+
+# VERTICAL TRACKS
+# Metal2, {left right}. Each track runs from the bottom to the top edge of
+# every leaf it passes, so the leaves join by abutment. BL and BLB, D and DB,
+# and the two VDD tracks are mirror images about the centre line, so each
+# bitline sees the same metal, width and neighbours. The edge VSS tracks merge
+# with the neighbouring column's.
+array set track {
+    vss_left  {0.00 0.30}
+    bl        {0.62 0.90}
+    d         {1.22 1.50}
+    vdd_left  {1.90 2.20}
+    q         {2.55 2.85}
+    vdd_right {3.20 3.50}
+    db        {3.90 4.18}
+    blb       {4.50 4.78}
+    vss_right {5.10 5.40}
+}
+
+# Draw a vertical metal2 track from y0 to y1 in the cell being edited.
+proc draw_track {name y0 y1} {
+    global track
+    lassign $track($name) x0 x1
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint metal2
+}
