@@ -62,3 +62,13 @@ layout-bitcell_array: layout/bitcell.tcl layout/floorplan.tcl layout/leaf.tcl
 # The column's picture in the datasheet, rendered from the built GDS.
 doc/column.png: build/layout/column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py
+
+# SWEEPS
+# Records run outside CI. Each writes a generated page in doc/, failures included.
+.PHONY: write-vmin crossings
+write-vmin: all
+	python3 sweeps/write_vmin.py
+
+crossings: all
+	-signoff run sweeps/crossings.toml --only spec
+	python3 sweeps/crossings_doc.py

@@ -135,3 +135,81 @@ checked against the built design with the shortest run that shows it.
        with BIST_START high through the first write element and nine addresses of the next,
        checking the addressed word after each write and that BIST_FAIL stays low.
      - Pending (``darsa_bist``)
+
+Review of the drawn column
+--------------------------
+
+The plan for drawing the column and closing the corners was reviewed by reading and arithmetic
+against the built netlists. The table keeps the findings that this part of the work answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The assist's value was unmeasured. Every cell wrote with the assist off, and in the
+       ``nbl`` circuit at tt the selected cell flipped about 0.07 ns after the wordline reached
+       50%, before the kick, so no figure showed what the negative bitline buys.
+     - medium
+     - ``write`` drives NBL_DIS from a parameter and prints a 0/1 ``writes`` figure beside a
+       clamped write time. Stretch rows hold the yield and the worst write time with the assist
+       off, and a supply sweep finds the lowest supply that still writes every seed.
+     - ``write`` rows ``write_yield``, ``write_yield_no_assist`` and ``write_time_no_assist``
+       (200 seeds, fs_cold and ss_cold); ``make write-vmin``
+   * - T2
+     - The disturb margin was shown at one depth only: ``nbl`` counts flips at the depth that
+       the kick happens to reach, so a cell one sigma from flipping passes.
+     - medium
+     - A ``disturb`` bench sweeps BL below ground under a cell with its wordline low and prints
+       the flip level.
+     - ``disturb`` with 200 seeds at sf_hot and ff_hot, and the goals ``disturb_4sigma_*``
+       (mean plus 4 sigma at or below -600 mV)
+   * - T3
+     - CI cost growth. The first CI run took 174 CPU-minutes, and the new 200-seed runs, the
+       extracted column, the model and the controller would add to it.
+     - medium
+     - The core benches let the time step grow to 1 ns in the quiet half of each cycle, and the
+       DC sweeps of ``wm`` and ``disturb`` take coarser steps where the figure allows. A
+       looser charge tolerance and device bypass were tried on ``macro`` and rejected, because
+       at ss_cold they moved the access time by 5% and 1%.
+     - ``.ci/run`` prints its wall time and the CPU time of its children; the README records
+       both
+   * - T4
+     - The kick delay was measured only in the slice, whose lumped loads stand in for the other
+       fifteen columns.
+     - low
+     - ``macro`` prints its own wordline-to-kick delay on the write of word 1.
+     - ``macro`` (``t_kick``), compared with ``write`` in the design notes
+   * - R14
+     - The NBL fault could not move the extracted column. A slip in the schematic alone fails
+       LVS, and under a layout fault only labelled nets can be probed, while the slice read
+       inner nodes and set 34 of them with ``.ic``.
+     - high
+     - BL, BLB and the NBL node are labelled in the column's top cell. The column's own bench
+       powers the column up with every wordline high to write the background through the ports,
+       writes one cell the other way with the kick, reads every word back through Q, and takes
+       every figure from labelled nets. The planted slip is drawn in the layout script and the
+       schematic alike.
+     - ``signoff/column.toml`` row ``nbl_level_column`` and its fault
+       ``coupling_cap_half_side``
+   * - R16
+     - The assist-off write rows would have measured the assist on, because ``write.sp`` tied
+       NBL_DIS low, and once driven, a cell that writes only with the assist would have voided
+       its run.
+     - medium
+     - As T1: the kick delay is not measured with the assist off, and ``writes`` and the clamped
+       write time keep such a cell in the count.
+     - ``write`` rows at ``nbl_dis = 1``
+   * - R17
+     - The capacitor-ratio table could not fail, because the level on BL lags the NBL node and
+       no tolerance was set.
+     - medium
+     - Both ``nbl`` benches print the NBL node's step across the kick edge and
+       VDD*Ck/(Ck+Cb+Cbl+Cn) from the same run's small-signal capacitances of BL and the NBL
+       node on the extracted column.
+     - ``nbl`` row ``nbl_ratio`` (within 15% at every corner)

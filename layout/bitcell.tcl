@@ -1,41 +1,8 @@
-# 6T BITCELL AND ITS 16-CELL ARRAY
-# Hand-drawn under the kit's logic rules (no SRAM-core waivers) to the schematic
-# build/xschem/bitcell.spice: pull-downs XMPD_L/R 0.84/0.15, access devices
-# XMAX_L/R 0.42/0.25, pull-ups XMPU_L/R 0.42/0.18. Units are um, from the
-# cell's lower left corner; the cell is the column's full 5.40 um wide.
-#
-# A thin cell. The wordline is a horizontal polysilicon line strapped by a
-# metal1 line, both edge to edge. Each side has one vertical n-diffusion strip
-# holding the access device (upper) and the pull-down (lower); the two pull-ups
-# sit on vertical p-diffusions in the central n-well. Reading upwards:
-#   y = 0       VSS and VDD source contacts, on the edge, shared with the cell below
-#   y = 0.14    the inverter gates (a horizontal poly line on each side)
-#   y = 0.46    the storage nodes' contacts Q (left) and QB (right)
-#   y = 0.665   the wordline gate
-#   y = H       the bitline contacts, on the edge, shared with the cell above
-# so every other cell of the array is flipped upside down to share both rows of
-# contacts. The height H is where the rules stop it: the wordline's poly contact
-# (left of the access device) must clear the pull-down's diffusion by licon.14
-# and the mirrored contact of the cell above by poly.2.
-#
-# MIRROR SYMMETRY. Everything but the storage nodes' crossover is drawn by
-# `mirror`, which paints a rectangle on the left half and its mirror image about
-# the column's centre line x = 2.70. So the two halves are mirror images: BL and
-# BLB see the same metal, length, width and neighbours, their access devices and
-# contacts are identical, and so are the two inverters. The cross-coupling must
-# cross itself once on the centre line, and that is the only place where the
-# halves differ: Q reaches the right gate through a metal1 bridge (two mcons),
-# QB reaches the left gate on li under that bridge. Both lie in the centre,
-# between the VDD tracks, away from either bitline.
-#
-# Tracks (floorplan.tcl): bl, blb, vdd_left, vdd_right, vss_left and vss_right
-# run the cell's full height on metal2; d, db and q stay empty. WL is metal1
-# from x = 0 to 5.40. The cell holds no taps: the array's two tap rows tie the
-# substrate to VSS and the n-well to VDD, and join the two VSS and the two VDD
-# tracks.
-
 namespace eval bitcell {
     variable w 5.40
+    # The height is where the rules stop it: the wordline's poly contact, left
+    # of the access device, must clear the pull-down's diffusion (licon.14) and
+    # the mirrored contact of the cell above (poly.2).
     variable h 1.055
     # the tap rows' height; the array is 2 * tap_h + 16 * h high
     variable tap_h 1.00
@@ -43,19 +10,6 @@ namespace eval bitcell {
 
 proc draw_bitcell {} { bitcell::draw_cell }
 proc draw_bitcell_array {} { bitcell::draw_array }
-
-# Paint a rectangle in the cell being edited.
-proc bitcell::rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# Paint a rectangle on the left half and its mirror image on the right half.
-proc bitcell::mirror {layer x0 y0 x1 y1} {
-    variable w
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {$w - $x1}] $y0 [expr {$w - $x0}] $y1
-}
 
 # Open a new cell. The kit's search path holds a bitcell_array of its own, which a
 # plain load would read.
@@ -82,6 +36,10 @@ proc bitcell::draw_cell {} {
     variable h
     set H $h
     new_cell bitcell
+    # Everything but the storage nodes' crossover is drawn with mirror, so BL
+    # and BLB see the same metal, length, width and neighbours, and the two
+    # inverters are identical: neither bitline loads the read more, and neither
+    # state is the easier one to write.
     # Diffusion. The pull-down's strip is 0.84 wide up to 0.25 above its gate,
     # then the access device's 0.42; both stop past the shared edge contacts.
     mirror ndiffusion 0.33 -0.145 1.17 0.54

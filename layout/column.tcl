@@ -1,6 +1,3 @@
-# One DARSA column: sixteen bitcells, the precharge, the write driver with its
-# two MIM capacitors, and the sense amplifier, stacked on the floorplan's
-# tracks. Run by make layout in build/layout, where it writes column.gds.
 set layout [file dirname [file normalize [info script]]]
 source $layout/floorplan.tcl
 foreach leaf {bitcell precharge write_driver sense_amp} {

@@ -23,6 +23,27 @@ array set track {
     vss_right {5.10 5.40}
 }
 
+# SHAPES
+# Paint a rectangle of a layer in the cell being edited, corners in um in either order.
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
+        [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
+    paint $layer
+}
+
+# A square of a layer centred on x y.
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Paint a rectangle and its mirror image about the column's centre line. Every
+# matched pair of the column is drawn this way.
+proc mirror {layer x0 y0 x1 y1} {
+    global column_width
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {$column_width - $x1}] $y0 [expr {$column_width - $x0}] $y1
+}
+
 # Draw a vertical metal2 track from y0 to y1 in the cell being edited.
 proc draw_track {name y0 y1} {
     global track

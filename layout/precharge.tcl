@@ -1,16 +1,5 @@
 namespace eval precharge {}
 
-proc precharge::rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
-        [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-# Square of a layer centred on x y.
-proc precharge::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Poly contact with its pad, local interconnect and metal1.
 proc precharge::gate_contact {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
@@ -54,15 +43,15 @@ proc draw_precharge {} {
     # NWELL AND TAP
     # No substrate tap here: only VSS may tap the substrate, and this leaf has
     # no VSS port. The bitcells above and the write driver below tie it.
-    precharge::rect nwell 0.70 0.70 [expr {$width - 0.70}] 3.24
-    precharge::rect nsubdiff [expr {$centre - 0.235}] 2.22 [expr {$centre + 0.235}] 3.06
+    rect nwell 0.70 0.70 [expr {$width - 0.70}] 3.24
+    rect nsubdiff [expr {$centre - 0.235}] 2.22 [expr {$centre + 0.235}] 3.06
     precharge::column nsubdiffcont $centre 2.31 2.97
 
     # EQUALISER
     # Gate on the centre line, BL and BLB contacts at equal distances, so the
     # equaliser loads both bitlines alike.
-    precharge::rect pdiff [expr {$centre - 0.36}] 0.90 [expr {$centre + 0.36}] 1.32
-    precharge::rect poly [expr {$centre - 0.075}] 0.77 [expr {$centre + 0.075}] 1.64
+    rect pdiff [expr {$centre - 0.36}] 0.90 [expr {$centre + 0.36}] 1.32
+    rect poly [expr {$centre - 0.075}] 0.77 [expr {$centre + 0.075}] 1.64
     precharge::gate_contact $centre $pch_y
 
     # PRECHARGE PAIR
@@ -73,15 +62,15 @@ proc draw_precharge {} {
         set bitline [expr {$centre + $side * 1.08}]
         set gate [expr {$centre + $side * 0.865}]
         set supply [expr {$centre + $side * 0.65}]
-        precharge::rect pdiff [expr {$centre + $side * 0.505}] 2.22 [expr {$centre + $side * 1.225}] 3.06
-        precharge::rect poly [expr {$gate - 0.075}] 1.90 [expr {$gate + 0.075}] 3.19
+        rect pdiff [expr {$centre + $side * 0.505}] 2.22 [expr {$centre + $side * 1.225}] 3.06
+        rect poly [expr {$gate - 0.075}] 1.90 [expr {$gate + 0.075}] 3.19
         precharge::gate_contact $gate $pch_y
         precharge::column pdiffc $bitline 2.31 2.97
         precharge::column pdiffc $supply 2.31 2.97
-        precharge::square mcon $supply $precharge_y 0.085
+        square mcon $supply $precharge_y 0.085
         precharge::via $supply $precharge_y
     }
-    precharge::rect locali [expr {$centre - 0.735}] 2.55 [expr {$centre + 0.735}] 2.73
+    rect locali [expr {$centre - 0.735}] 2.55 [expr {$centre + 0.735}] 2.73
 
     # BITLINE STRAPS
     # Mirror images, one pair for each row, so that BL and BLB carry the same
@@ -92,18 +81,18 @@ proc draw_precharge {} {
         set contact [expr {$centre + $side * 0.215}]
         precharge::via $x $equaliser_y
         precharge::column pdiffc $contact 1.025 1.195
-        precharge::square mcon $contact $equaliser_y 0.085
-        precharge::rect metal1 [expr {$x + $side * 0.13}] [expr {$equaliser_y - 0.145}] \
+        square mcon $contact $equaliser_y 0.085
+        rect metal1 [expr {$x + $side * 0.13}] [expr {$equaliser_y - 0.145}] \
             [expr {$contact - $side * 0.115}] [expr {$equaliser_y + 0.145}]
         set contact [expr {$centre + $side * 1.08}]
         precharge::via $x $precharge_y
-        precharge::square mcon $contact $precharge_y 0.085
-        precharge::rect metal1 [expr {$x + $side * 0.13}] [expr {$precharge_y - 0.145}] \
+        square mcon $contact $precharge_y 0.085
+        rect metal1 [expr {$x + $side * 0.13}] [expr {$precharge_y - 0.145}] \
             [expr {$contact - $side * 0.115}] [expr {$precharge_y + 0.145}]
     }
 
     # PCH_B LINE
-    precharge::rect metal1 0 [expr {$pch_y - 0.15}] $width [expr {$pch_y + 0.15}]
+    rect metal1 0 [expr {$pch_y - 0.15}] $width [expr {$pch_y + 0.15}]
 
     # LABELS
     box values 0um [expr {$pch_y - 0.15}]um 0.3um [expr {$pch_y + 0.15}]um

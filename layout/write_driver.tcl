@@ -9,16 +9,6 @@ namespace eval write_driver {
     variable ballast_l 9.19
 }
 
-proc write_driver::rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
-        [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-proc write_driver::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Vertical diffusion contact column, its local interconnect 0.08 longer at both ends.
 proc write_driver::column {layer x y0 y1} {
     rect $layer [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
@@ -127,7 +117,7 @@ proc draw_write_driver {} {
     # WRITE STACKS
     # One strip BL | MWR_BL | MDATA_BL | NBL | MDATA_BLB | MWR_BLB | BLB,
     # mirrored about the centre line, so both bitlines see the same stack.
-    write_driver::rect ndiff [expr {$centre - 0.935}] $stack_y0 [expr {$centre + 0.935}] $stack_y1
+    rect ndiff [expr {$centre - 0.935}] $stack_y0 [expr {$centre + 0.935}] $stack_y1
     write_driver::column ndiffc $centre [expr {$stack_y0 + 0.06}] [expr {$stack_y1 - 0.06}]
     write_driver::mcon $centre $nbl_via_y
     write_driver::via1 $centre $nbl_via_y
@@ -137,72 +127,72 @@ proc draw_write_driver {} {
         write_driver::column ndiffc $contact [expr {$stack_y0 + 0.06}] [expr {$stack_y1 - 0.06}]
         write_driver::mcon $contact $strap_y
         write_driver::via1 $x($name) $strap_y
-        write_driver::rect metal1 [expr {$x($name) + $side * 0.13}] [expr {$strap_y - 0.145}] \
+        rect metal1 [expr {$x($name) + $side * 0.13}] [expr {$strap_y - 0.145}] \
             [expr {$contact - $side * 0.115}] [expr {$strap_y + 0.145}]
-        write_driver::rect poly [expr {$wr_gate - 0.075}] [expr {$stack_y0 - 0.13}] \
+        rect poly [expr {$wr_gate - 0.075}] [expr {$stack_y0 - 0.13}] \
             [expr {$wr_gate + 0.075}] $wr_gate_y
         write_driver::gate_contact [expr {$wr_gate + $side * 0.06}] $wr_gate_y
     }
-    write_driver::rect locali 1.09 [expr {$wr_gate_y - 0.085}] [expr {$centre + 0.8}] [expr {$wr_gate_y + 0.085}]
+    rect locali 1.09 [expr {$wr_gate_y - 0.085}] [expr {$centre + 0.8}] [expr {$wr_gate_y + 0.085}]
 
     # DATA GATES
     # D and DB cross under the stack to the opposite data gate. The DB jog
     # sits 0.55 um higher, so its poly is that much shorter than D's.
     foreach data {d db} side {1 -1} y [list $d_y $db_y] {
         set gate [expr {$centre + $side * 0.215}]
-        write_driver::rect poly [expr {$gate - 0.075}] $y [expr {$gate + 0.075}] [expr {$stack_y1 + 0.13}]
+        rect poly [expr {$gate - 0.075}] $y [expr {$gate + 0.075}] [expr {$stack_y1 + 0.13}]
         write_driver::gate_contact $gate $y
         write_driver::mcon $gate $y
         write_driver::via1 $x($data) $y
-        write_driver::rect metal1 $x($data) [expr {$y - 0.145}] [expr {$gate + $side * 0.115}] [expr {$y + 0.145}]
+        rect metal1 $x($data) [expr {$y - 0.145}] [expr {$gate + $side * 0.115}] [expr {$y + 0.145}]
     }
 
     # NBL ISLAND AND SPINE
     # The top plates come down through a metal3 island, which must stay 1.34 um
     # from any capm it does not belong to, then a metal2 spine on the empty q
     # track up to the stack and the footer.
-    write_driver::rect metal3 [expr {$centre - 0.62}] $island_y0 [expr {$centre + 0.62}] [expr {$island_y0 + 0.38}]
+    rect metal3 [expr {$centre - 0.62}] $island_y0 [expr {$centre + 0.62}] [expr {$island_y0 + 0.38}]
     write_driver::via2 $centre [expr {$island_y0 + 0.19}]
     foreach side {-1 1} {
-        write_driver::square via3 [expr {$centre + $side * 0.40}] [expr {$island_y0 + 0.19}] 0.16
+        square via3 [expr {$centre + $side * 0.40}] [expr {$island_y0 + 0.19}] 0.16
     }
-    write_driver::rect metal4 [expr {$centre - 0.62}] $island_y0 [expr {$centre + 0.62}] [expr {$ballast_y0 + 0.3}]
-    write_driver::rect metal2 [expr {$centre - 0.15}] [expr {$island_y0 + 0.01}] [expr {$centre + 0.15}] [expr {$footer_y0 + 0.735}]
+    rect metal4 [expr {$centre - 0.62}] $island_y0 [expr {$centre + 0.62}] [expr {$ballast_y0 + 0.3}]
+    rect metal2 [expr {$centre - 0.15}] [expr {$island_y0 + 0.01}] [expr {$centre + 0.15}] [expr {$footer_y0 + 0.735}]
 
     # SUBSTRATE TAPS AND BALLAST PLATE TO VSS
     foreach side {-1 1} name {vss_left vss_right} {
         set tab [expr {$centre + $side * 1.30}]
-        write_driver::rect psubdiff [expr {$centre + $side * 1.60}] [expr {$tab_y - 0.15}] \
+        rect psubdiff [expr {$centre + $side * 1.60}] [expr {$tab_y - 0.15}] \
             [expr {$centre + $side * 2.30}] [expr {$tab_y + 0.15}]
         write_driver::row psubdiffcont [expr {$centre + $side * 1.72}] [expr {$centre + $side * 2.18}] $tab_y
         write_driver::mcon [expr {$centre + $side * 1.95}] $tab_y
         write_driver::via1 $x($name) $tab_y
         write_driver::via1 $tab $tab_y
         write_driver::via2 $tab $tab_y
-        write_driver::rect metal1 [expr {$centre + $side * 2.70}] [expr {$tab_y - 0.16}] \
+        rect metal1 [expr {$centre + $side * 2.70}] [expr {$tab_y - 0.16}] \
             [expr {$tab - $side * 0.13}] [expr {$tab_y + 0.16}]
-        write_driver::rect metal3 [expr {$tab - 0.19}] [expr {$tab_y - 0.19}] [expr {$tab + 0.19}] [expr {$ballast_y0 - 0.10}]
+        rect metal3 [expr {$tab - 0.19}] [expr {$tab_y - 0.19}] [expr {$tab + 0.19}] [expr {$ballast_y0 - 0.10}]
     }
 
     # NBL_HOLD LINE AND FOOTER
     # Two horizontal fingers of 2.5 um, VSS | NBL | VSS, NBL on the centre
     # line under the spine.
-    write_driver::rect metal1 0 [expr {$hold_y - 0.15}] $width [expr {$hold_y + 0.15}]
+    rect metal1 0 [expr {$hold_y - 0.15}] $width [expr {$hold_y + 0.15}]
     set f $footer_y0
-    write_driver::rect ndiff 1.45 $f 3.95 [expr {$f + 1.15}]
+    rect ndiff 1.45 $f 3.95 [expr {$f + 1.15}]
     write_driver::row ndiffc 1.51 3.89 [expr {$f + 0.145}]
     write_driver::row ndiffc 1.51 3.89 [expr {$f + 0.575}]
     write_driver::row ndiffc 1.51 3.89 [expr {$f + 1.005}]
-    write_driver::rect poly 1.32 [expr {$f + 0.285}] 4.20 [expr {$f + 0.435}]
-    write_driver::rect poly 1.32 [expr {$f + 0.715}] 4.20 [expr {$f + 0.865}]
-    write_driver::rect poly 4.05 $hold_y 4.20 [expr {$f + 0.865}]
+    rect poly 1.32 [expr {$f + 0.285}] 4.20 [expr {$f + 0.435}]
+    rect poly 1.32 [expr {$f + 0.715}] 4.20 [expr {$f + 0.865}]
+    rect poly 4.05 $hold_y 4.20 [expr {$f + 0.865}]
     write_driver::gate_contact 4.125 $hold_y
     write_driver::mcon 4.125 $hold_y
     write_driver::mcon $centre [expr {$f + 0.575}]
     write_driver::via1 $centre [expr {$f + 0.575}]
     foreach y [list [expr {$f + 0.145}] [expr {$f + 1.005}]] {
         foreach side {-1 1} name {vss_left vss_right} {
-            write_driver::rect metal1 [expr {$centre + $side * 2.70}] [expr {$y - 0.16}] \
+            rect metal1 [expr {$centre + $side * 2.70}] [expr {$y - 0.16}] \
                 [expr {$centre + $side * 0.55}] [expr {$y + 0.16}]
             write_driver::via1 $x($name) $y
             foreach offset {0.75 1.15 2.20} {
@@ -212,7 +202,7 @@ proc draw_write_driver {} {
     }
     foreach side {-1 1} {
         set tap [expr {$centre + $side * 2.20}]
-        write_driver::rect psubdiff [expr {$tap - 0.21}] $f [expr {$tap + 0.21}] [expr {$f + 1.15}]
+        rect psubdiff [expr {$tap - 0.21}] $f [expr {$tap + 0.21}] [expr {$f + 1.15}]
         write_driver::column psubdiffcont $tap [expr {$f + 0.06}] [expr {$f + 1.09}]
     }
 
@@ -229,8 +219,8 @@ proc draw_write_driver {} {
         set output($name) [expr {$x0 + 0.145}]
         set n_bottom [expr {$n_top - $wn}]
         set p_top [expr {$p_bottom + $wp}]
-        write_driver::rect ndiff $x0 $n_bottom [expr {$x0 + 0.57 + $ln}] $n_top
-        write_driver::rect pdiff $x0 $p_bottom [expr {$x0 + 0.57 + $lp}] $p_top
+        rect ndiff $x0 $n_bottom [expr {$x0 + 0.57 + $ln}] $n_top
+        rect pdiff $x0 $p_bottom [expr {$x0 + 0.57 + $lp}] $p_top
         write_driver::column ndiffc $output($name) [expr {$n_bottom + 0.06}] [expr {$n_top - 0.06}]
         write_driver::column pdiffc $output($name) [expr {$p_bottom + 0.06}] [expr {$p_top - 0.06}]
         set supply [expr {$x0 + 0.425 + $ln}]
@@ -239,81 +229,81 @@ proc draw_write_driver {} {
         set supply [expr {$x0 + 0.425 + $lp}]
         write_driver::column pdiffc $supply [expr {$p_bottom + 0.06}] [expr {$p_top - 0.06}]
         write_driver::mcon $supply $vdd_y
-        write_driver::rect poly $gate [expr {$n_bottom - 0.13}] [expr {$gate + $ln}] $nbl_kick_y
-        write_driver::rect poly $gate $wr_y [expr {$gate + $lp}] [expr {$p_top + 0.13}]
-        write_driver::rect poly $gate [expr {$contact_y - 0.165}] $contact_x [expr {$contact_y + 0.165}]
+        rect poly $gate [expr {$n_bottom - 0.13}] [expr {$gate + $ln}] $nbl_kick_y
+        rect poly $gate $wr_y [expr {$gate + $lp}] [expr {$p_top + 0.13}]
+        rect poly $gate [expr {$contact_y - 0.165}] $contact_x [expr {$contact_y + 0.165}]
         if {$contact_y == $wr_y} {
             write_driver::gate_contact $contact_x $contact_y 0 0.08
         } else {
             write_driver::gate_contact $contact_x $contact_y 0.08 0
         }
-        write_driver::rect locali [expr {$output($name) - 0.085}] [expr {$n_top - 0.06}] \
+        rect locali [expr {$output($name) - 0.085}] [expr {$n_top - 0.06}] \
             [expr {$output($name) + 0.085}] [expr {$p_bottom + 0.06}]
     }
     write_driver::mcon 2.45 $wr_y
     write_driver::mcon 4.45 $nbl_kick_y
-    write_driver::rect locali 1.285 [expr {$nbl_kick_y - 0.085}] [expr {$output(wrb) + 0.085}] [expr {$nbl_kick_y + 0.085}]
-    write_driver::rect locali 3.285 [expr {$wr_y - 0.085}] [expr {$output(kickb) + 0.085}] [expr {$wr_y + 0.085}]
+    rect locali 1.285 [expr {$nbl_kick_y - 0.085}] [expr {$output(wrb) + 0.085}] [expr {$nbl_kick_y + 0.085}]
+    rect locali 3.285 [expr {$wr_y - 0.085}] [expr {$output(kickb) + 0.085}] [expr {$wr_y + 0.085}]
     # WR_GATE runs down to the stack 0.19 um clear of the BL track.
-    write_driver::rect locali 1.09 [expr {$wr_gate_y - 0.085}] 1.26 8.59
-    write_driver::rect locali [expr {$output(wrg) - 0.085}] 8.42 1.26 8.59
-    write_driver::rect locali [expr {$output(wrg) - 0.085}] 8.42 [expr {$output(wrg) + 0.085}] [expr {$n_top - 0.42}]
+    rect locali 1.09 [expr {$wr_gate_y - 0.085}] 1.26 8.59
+    rect locali [expr {$output(wrg) - 0.085}] 8.42 1.26 8.59
+    rect locali [expr {$output(wrg) - 0.085}] 8.42 [expr {$output(wrg) + 0.085}] [expr {$n_top - 0.42}]
     write_driver::mcon $output(kick) $kick_pad_y
-    write_driver::rect metal1 [expr {$centre - 0.13}] [expr {$kick_pad_y - 0.145}] \
+    rect metal1 [expr {$centre - 0.13}] [expr {$kick_pad_y - 0.145}] \
         [expr {$output(kick) + 0.115}] [expr {$kick_pad_y + 0.145}]
     write_driver::via1 $centre $kick_pad_y
 
     # SUPPLY STRAPS AND LINES
-    write_driver::rect metal1 0 [expr {$vss_y - 0.16}] $width [expr {$vss_y + 0.16}]
+    rect metal1 0 [expr {$vss_y - 0.16}] $width [expr {$vss_y + 0.16}]
     foreach name {vss_left vss_right} {
         write_driver::via1 $x($name) $vss_y
     }
     foreach side {-1 1} {
         set tap [expr {$centre + $side * 2.325}]
-        write_driver::rect psubdiff [expr {$tap - 0.175}] [expr {$vss_y - 0.25}] [expr {$tap + 0.175}] [expr {$vss_y + 0.25}]
-        write_driver::square psubdiffcont $tap $vss_y 0.085
-        write_driver::rect locali [expr {$tap - 0.085}] [expr {$vss_y - 0.165}] [expr {$tap + 0.085}] [expr {$vss_y + 0.165}]
+        rect psubdiff [expr {$tap - 0.175}] [expr {$vss_y - 0.25}] [expr {$tap + 0.175}] [expr {$vss_y + 0.25}]
+        square psubdiffcont $tap $vss_y 0.085
+        rect locali [expr {$tap - 0.085}] [expr {$vss_y - 0.165}] [expr {$tap + 0.085}] [expr {$vss_y + 0.165}]
         write_driver::mcon $tap $vss_y
     }
-    write_driver::rect metal1 0.84 [expr {$vdd_y - 0.16}] 2.55 [expr {$vdd_y + 0.16}]
-    write_driver::rect metal1 2.85 [expr {$vdd_y - 0.16}] 4.56 [expr {$vdd_y + 0.16}]
+    rect metal1 0.84 [expr {$vdd_y - 0.16}] 2.55 [expr {$vdd_y + 0.16}]
+    rect metal1 2.85 [expr {$vdd_y - 0.16}] 4.56 [expr {$vdd_y + 0.16}]
     foreach name {vdd_left vdd_right} {
         lassign $track($name) left right
         write_driver::via1 [expr {($left + $right) / 2}] $vdd_y
     }
-    write_driver::rect metal1 0 [expr {$wr_y - 0.15}] $width [expr {$wr_y + 0.15}]
-    write_driver::rect metal1 0 [expr {$nbl_kick_y - 0.15}] $width [expr {$nbl_kick_y + 0.15}]
+    rect metal1 0 [expr {$wr_y - 0.15}] $width [expr {$wr_y + 0.15}]
+    rect metal1 0 [expr {$nbl_kick_y - 0.15}] $width [expr {$nbl_kick_y + 0.15}]
 
     # KEEPERS
     # MKEEP_BL and MKEEP_BLB are mirror images about the centre line. Each gate
     # is tied to the opposite drain by a short poly and li loop, one under the
     # pair and one over it, so that neither bitline carries a long jog across
     # the column.
-    write_driver::rect pdiff [expr {$centre - 0.605}] $keeper_y0 [expr {$centre + 0.605}] $keeper_y1
+    rect pdiff [expr {$centre - 0.605}] $keeper_y0 [expr {$centre + 0.605}] $keeper_y1
     write_driver::column pdiffc $centre [expr {$keeper_y0 + 0.06}] [expr {$keeper_y1 - 0.06}]
-    write_driver::rect locali [expr {$centre - 0.085}] $keeper_y1 [expr {$centre + 0.085}] $tap_y
+    rect locali [expr {$centre - 0.085}] $keeper_y1 [expr {$centre + 0.085}] $tap_y
     foreach side {-1 1} name {bl blb} {
         set contact [expr {$centre + $side * 0.46}]
         write_driver::column pdiffc $contact [expr {$keeper_y0 + 0.06}] [expr {$keeper_y1 - 0.06}]
         write_driver::mcon $contact $keeper_strap_y
         write_driver::via1 $x($name) $keeper_strap_y
-        write_driver::rect metal1 [expr {$x($name) + $side * 0.13}] [expr {$keeper_strap_y - 0.145}] \
+        rect metal1 [expr {$x($name) + $side * 0.13}] [expr {$keeper_strap_y - 0.145}] \
             [expr {$contact - $side * 0.115}] [expr {$keeper_strap_y + 0.145}]
     }
     foreach side {-1 1} loop_y [list [expr {$keeper_y1 + 0.52}] [expr {$keeper_y0 - 0.52}]] {
         set gate [expr {$centre + $side * 0.23}]
         set drain [expr {$centre - $side * 0.46}]
-        write_driver::rect poly [expr {$gate - 0.09}] [expr {$keeper_y0 - 0.13}] [expr {$gate + 0.09}] [expr {$keeper_y1 + 0.13}]
-        write_driver::rect poly [expr {$gate - $side * 0.09}] [expr {$loop_y - 0.075}] \
+        rect poly [expr {$gate - 0.09}] [expr {$keeper_y0 - 0.13}] [expr {$gate + 0.09}] [expr {$keeper_y1 + 0.13}]
+        rect poly [expr {$gate - $side * 0.09}] [expr {$loop_y - 0.075}] \
             [expr {$drain - $side * 0.135}] [expr {$loop_y + 0.075}]
-        write_driver::rect poly [expr {$gate - 0.09}] [expr {$loop_y - $side * 0.075}] [expr {$gate + 0.09}] $keeper_y0
+        rect poly [expr {$gate - 0.09}] [expr {$loop_y - $side * 0.075}] [expr {$gate + 0.09}] $keeper_y0
         write_driver::gate_contact $drain $loop_y
-        write_driver::rect locali [expr {$drain - 0.085}] $loop_y [expr {$drain + 0.085}] \
+        rect locali [expr {$drain - 0.085}] $loop_y [expr {$drain + 0.085}] \
             [expr {($keeper_y0 + $keeper_y1) / 2}]
     }
 
     # WELL TAP
-    write_driver::rect nsubdiff 1.80 [expr {$tap_y - 0.17}] 3.60 [expr {$tap_y + 0.17}]
+    rect nsubdiff 1.80 [expr {$tap_y - 0.17}] 3.60 [expr {$tap_y + 0.17}]
     write_driver::row nsubdiffcont 1.92 3.48 $tap_y
     foreach name {vdd_left vdd_right} {
         lassign $track($name) left right
@@ -321,7 +311,7 @@ proc draw_write_driver {} {
         write_driver::mcon $middle $tap_y
         write_driver::via1 $middle $tap_y
     }
-    write_driver::rect nwell 0.645 9.80 4.755 [expr {$tap_y + 0.35}]
+    rect nwell 0.645 9.80 4.755 [expr {$tap_y + 0.35}]
 
     # MIM CAPACITORS
     # Both plates are centred on the column, so BL and BLB run under the
@@ -331,9 +321,9 @@ proc draw_write_driver {} {
     write_driver::mim $centre $kick_y0 $write_driver::kick_w $write_driver::kick_l
     set ballast_y1 [expr {$ballast_y0 + $write_driver::ballast_l}]
     set kick_y1 [expr {$kick_y0 + $write_driver::kick_l}]
-    write_driver::rect metal4 [expr {$centre - 0.62}] [expr {$ballast_y1 - 0.3}] [expr {$centre + 0.62}] [expr {$kick_y0 + 0.3}]
+    rect metal4 [expr {$centre - 0.62}] [expr {$ballast_y1 - 0.3}] [expr {$centre + 0.62}] [expr {$kick_y0 + 0.3}]
     write_driver::via2 $centre [expr {$kick_y1 + 0.24}]
-    write_driver::rect metal2 [expr {$centre - 0.15}] [expr {$kick_pad_y - 0.16}] [expr {$centre + 0.15}] [expr {$kick_y1 + 0.24}]
+    rect metal2 [expr {$centre - 0.15}] [expr {$kick_pad_y - 0.16}] [expr {$centre + 0.15}] [expr {$kick_y1 + 0.24}]
 
     # LABELS
     foreach line {WR NBL_HOLD NBL_KICK} y [list $wr_y $hold_y $nbl_kick_y] {
