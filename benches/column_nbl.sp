@@ -1,4 +1,5 @@
 * DARSA column alone, negative bitline of one write against fifteen cells that hold the disturbed state
+* Written by benches/gen_core_benches.py. Edit the generator, not this deck.
 .include ../spice/column.spice
 
 * DRIVER

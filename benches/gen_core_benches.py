@@ -13,6 +13,7 @@ CONTROL_DELAY = 1.0  # ns, CEN, WEN and NBL_DIS change this long after an edge
 EDGE = 0.1           # ns, PWL edge of every stimulus
 SAMPLE = 0.2         # ns, outputs are sampled this long before the next edge
 WORDS, BITS = 16, 16
+GENERATED = "* Written by benches/gen_core_benches.py. Edit the generator, not this deck."
 # A 1 ns ceiling on the time step lets the quiet half of each cycle pass in large steps.
 TRAN = ".tran 0.1n %.1fn 0 1n"
 LATCH = ("xsa_qi", "xsa_qn")  # sense amplifier output latch: high and low while Q is high
@@ -52,6 +53,7 @@ def complement(text):
 def core(title, params=""):
     pins = "clk cen wen a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)) + " " + " ".join(f"q{b}" for b in range(BITS))
     lines = [f"* {title}",
+             GENERATED,
              ".include ../spice/column.spice",
              ".include ../spice/decoder.spice",
              ".include ../spice/darsa_core.spice"]
@@ -327,6 +329,7 @@ def column_nbl():
     footer = write + EDGES["nbl_hold"][1]
     ports = " pch_b wr d db nbl_hold nbl_kick sae"
     lines = ["* DARSA column alone, negative bitline of one write against fifteen cells that hold the disturbed state",
+             GENERATED,
              ".include ../spice/column.spice",
              "",
              "* DRIVER",

@@ -1,4 +1,5 @@
 * DARSA core average power, alternating write and read at 50 MHz
+* Written by benches/gen_core_benches.py. Edit the generator, not this deck.
 .include ../spice/column.spice
 .include ../spice/decoder.spice
 .include ../spice/darsa_core.spice

@@ -1,4 +1,5 @@
 * DARSA core standby current, clock stopped low after a read and a write
+* Written by benches/gen_core_benches.py. Edit the generator, not this deck.
 .include ../spice/column.spice
 .include ../spice/decoder.spice
 .include ../spice/darsa_core.spice

@@ -83,3 +83,23 @@ Footer released before the bitline was low on the extracted column
 ------------------------------------------------------------------
 
 With the extracted column in the ``nbl`` slice, the wordline and WR lines carry more than the estimates (15 columns of extracted wire, 2.1 fF a column on WL against 0.5 fF estimated), and the kick tap of the timer, which follows the clock rather than the wordline, came 0.12 ns after WL at tt. The footer opened with BL still at +85 mV at fs_cold and +97 mV at ss_cold, and the written low bitline reached only -48 mV and -76 mV, outside the -100 to -300 mV window. The third timer stage, which sets the kick tap, now has L = 0.7 um instead of 0.35 um, and the three stages after the kick tap have L = 0.35 um instead of 0.5 um, so SAE keeps its place. The slice then gives -129 mV at fs_cold, -158 mV at ss_cold, -199 mV at tt, -209 mV at ff_hot and -251 mV at sf_hot, and SAE at ss_cold fires at 3.34 ns against 3.43 ns before.
+
+Disturb weakest at the cold corners
+-----------------------------------
+
+The ``disturb`` goals sit at sf_hot and ff_hot, where the negative bitline is deepest, but the cell itself is easier to flip from BL when cold. Outside CI we ran ``signoff sim signoff/darsa.toml disturb`` with 200 seeds at ss_cold and fs_cold on the schematic cell. At ss_cold the flip level ran from -892 to -697 mV with a sigma of 35.6 mV, so mean plus 4 sigma is about -643 mV. At fs_cold it ran from -1087 to -797 mV with a sigma of 45.6 mV, about -723 mV. Both stay below -600 mV, so no change was made, but the margin at ss_cold is 43 mV against several volts at the hot corners. The crossing sf_cold (sf, 1.5 V, -40 C) gave -646 mV on the nominal cell, the lowest of all.
+
+Kick delay in the macro against the slice
+-----------------------------------------
+
+``macro`` measures the wordline-to-kick delay on the write of word 1 with the extracted column (``t_kick``). In the runs made with ``signoff sim signoff/darsa.toml macro`` at tt and ss_cold it read 0.245 ns at tt, 1.8 V and 0.412 ns at ss_cold, 1.5 V. The ``write`` slice on the same netlists gave 0.258 ns and 0.346 ns at the same corners and supplies. The slice reads 66 ps short at ss_cold, so its 200-seed ``kick_delay`` row has that much less margin to its 0.5 ns bound than the figure shows.
+
+Estimated wire loads that remain
+--------------------------------
+
+Every wire inside the drawn column is extracted, and the estimates of the wordlines across the columns and of the column control lines along the periphery are gone from ``darsa_core``. These estimates remain, all for wires outside the drawn column:
+
+- ``darsa_core``: OPEN to the 23 input registers, 20 fF, and each data bit and its complement from the register to the column, 5 fF each.
+- ``decoder``: each of the eight predecode lines, 10 fF, and WL_EN up the rows, 20 fF.
+- ``write``, ``nbl`` and ``sense`` slices: the fifteen columns they leave out, as one capacitor a line (WL0 48 fF, PCH_B 55 fF, WR 61 fF, NBL_HOLD 132 fF, NBL_KICK 71 fF, SAE 139 fF), each fifteen times one column's gate charge plus the wire of the extracted column on that line; WL_EN 65 fF, LOW0 19 fF, OPEN 87 fF, and D and DB 5 fF each.
+- Q's wire to the output pin, 10 fF, in every bench that loads Q.

@@ -220,7 +220,7 @@ T {coupling, sized for charge: Ck VDD is twice the fighting pull-up charge at fs
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CBALLAST model=cap_mim_m3_1 W=3.9 L=9.19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 570 0 0 {name=l47 sig_type=std_logic lab=NBL}
 C {devices/lab_pin.sym} 2400 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {ballast sets the ratio: BL about -150 mV at fs_cold, -260 mV at sf_hot} 2460 580 0 0 0.2 0.2 {}
+T {ballast sets the ratio: BL about -130 mV at fs_cold, -250 mV at sf_hot on the extracted column; plate reshaped from 6 x 6 um to fit the column} 2460 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=MKICKB_P
 W=1.68
 L=0.18
