@@ -103,3 +103,8 @@ Every wire inside the drawn column is extracted, and the estimates of the wordli
 - ``decoder``: each of the eight predecode lines, 10 fF, and WL_EN up the rows, 20 fF.
 - ``write``, ``nbl`` and ``sense`` slices: the fifteen columns they leave out, as one capacitor a line (WL0 48 fF, PCH_B 55 fF, WR 61 fF, NBL_HOLD 132 fF, NBL_KICK 71 fF, SAE 139 fF), each fifteen times one column's gate charge plus the wire of the extracted column on that line; WL_EN 65 fF, LOW0 19 fF, OPEN 87 fF, and D and DB 5 fF each.
 - Q's wire to the output pin, 10 fF, in every bench that loads Q.
+
+Write supply floor set by the periphery
+---------------------------------------
+
+``make write-vmin`` (page ``doc/write_vmin.rst``) wrote every one of 200 seeds at fs_cold down to 1.10 V, with the assist and without it, within the clock-high phase at 50 MHz. At 1.00 V every run gave no value in both cases, because the wordline never reached 50% of the supply within that phase: the control, decoder and wordline driver, not the cell, set the floor. So on this column the assist buys no supply, and the NBL_DIS screen found no seed that writes only with the assist at 1.5 V or at 1.1 V.

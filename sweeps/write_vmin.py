@@ -11,7 +11,7 @@ import csv
 import pathlib
 import subprocess
 
-SUPPLIES = [1.5, 1.4, 1.3, 1.25, 1.2, 1.15, 1.1, 1.05, 1.0]
+SUPPLIES = [1.5, 1.3, 1.2, 1.1, 1.0]
 WINDOW = "10.5e-9"  # the clock-high phase at 50 MHz, after the clock edge at 0.5 ns
 ROWS = {"write_yield": "assist on", "write_yield_no_assist": "assist off (NBL_DIS high)"}
 OUTPUT = pathlib.Path("doc/write_vmin.rst")
