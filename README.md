@@ -32,34 +32,62 @@ Every access starts at the rising clock edge. The clock-high half is the access 
 
 Address and data must be valid 2 ns before the rising edge and held 0.1 ns after it. The `macro` testbench holds them valid only in that window and drives their complement otherwise.
 
+## The drawn column
+
+One column is drawn in Magic from Tcl scripts under the kit's ordinary logic rules: sixteen bitcells (a 5.40 x 1.055 um thin cell with the two halves drawn as mirror images), the PMOS precharge and equaliser, the write driver with its 3 x 3 um coupling MIM and 3.9 x 9.19 um ballast MIM, and the sense amplifier, whose input and cross-coupled pairs are mirror images about the column's centre line. The column is 5.40 um wide and 52.6 um tall, and sixteen of them abut side by side. BL, BLB, VDD, VSS, D, DB and Q run on fixed metal2 tracks, and the wordlines and periphery control lines cross the column edge to edge. `make layout` writes `build/layout/column.gds`, and `doc/column.png` is rendered from it by `layout/render.py` (`make doc/column.png`).
+
+![The drawn column](doc/column.png)
+
+`signoff/column.toml` checks the column alone: zero DRC errors in the KLayout and Magic decks, an LVS match (137 devices, 26 ports), and the NBL level of its own write, with its controls driven by transistors of the testbench. The column powers up with every wordline high so the background is written through the ports, then word 0 is written the other way with the kick while the fifteen other cells hold the state that the negative bitline disturbs, and every word is read back through Q. `signoff/darsa.toml` lists the column with its layout, so `macro`, `write`, `nbl`, `sense`, `standby` and `power` simulate its extracted netlist, while `snm`, `wm` and `disturb` keep the schematic bitcell.
+
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit c2dc661 (`signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). Every one is from the schematic with estimated wire loads, because the column is not drawn yet. Worst means the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 923f86a with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics. Schematic means the schematic cell alone. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Checkerboard and inverse written and read, tt | 0 bits | 0 | tt, both patterns | met |
-| Checkerboard and inverse written and read, every corner | 0 bits | 0 | every corner, both patterns | met |
-| Read access time, clock to Q | at most 6 ns | 3.22 ns | ss_cold | met |
-| Read access time, stretch | at most 4 ns | 3.22 ns | ss_cold | met (stretch) |
-| Every cell written with the assist off, 1.8 V | 0 bits | 0 | tt, both patterns | met (stretch) |
-| Read SNM, mean minus 4 sigma over 200 seeds | at least 30 mV | 296 mV | sf_hot | met |
-| Write time, worst of 200 seeds at 1.5 V | at most 2 ns | 0.20 ns | ss_cold | met |
-| NBL level of the written low bitline | -100 to -300 mV | -129 mV | fs_cold (deepest -235 mV at sf_hot) | met |
-| Unselected cells flipped by the NBL | 0 | 0 | every corner | met |
-| Standby current, 1.95 V and 105 C, `darsa_core` | at most 10 uA | 1.34 uA | fs_cold | met |
-| Average power, 1.8 V, 27 C, 50 MHz | at most 500 uW | 311 uW | tt | met |
-| Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.35 ns | ss_cold | met (project row) |
-| Sense margin (split at SAE less own offset), mean minus 4 sigma over 50 seeds | above 0 mV | 1424 mV | fs_cold | met (project row) |
-| Hold SNM | at least 200 mV | 618 mV | ss_cold | met (project stretch row) |
-| Write margin | at least 100 mV | 419 mV | fs_cold | met (project stretch row) |
-| Model agreement, March C- bench and reset, controller flow | | | | not built, on the pending list |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Checkerboard and inverse written and read, tt | 0 bits | 0 | tt, both patterns | extracted | met |
+| Checkerboard and inverse written and read, every corner | 0 bits | 0 | every corner, both patterns | extracted | met |
+| Read access time, clock to Q | at most 6 ns | 3.53 ns | ss_cold | extracted | met |
+| Read access time, stretch | at most 4 ns | 3.53 ns | ss_cold | extracted | met (stretch) |
+| Every cell written with the assist off, 1.8 V | 0 bits | 0 | tt, both patterns | extracted | met (stretch) |
+| Read SNM, mean minus 4 sigma over 200 seeds | at least 30 mV | 296 mV | sf_hot | schematic | met |
+| Write time, worst of 200 seeds at 1.5 V | at most 2 ns | 0.334 ns | ss_cold | extracted | met |
+| NBL level of the written low bitline | -100 to -300 mV | -129 mV | fs_cold (deepest -251 mV at sf_hot) | extracted | met |
+| Unselected cells flipped by the NBL | 0 | 0 | every corner | extracted | met |
+| NBL level, column alone (`signoff/column.toml`) | -100 to -300 mV | -130 mV | fs_cold (deepest -237 mV at sf_hot) | extracted | met |
+| Standby current, 1.95 V and 105 C, `darsa_core` | at most 10 uA | 1.33 uA | fs_cold | extracted | met |
+| Average power, 1.8 V, 27 C, 50 MHz | at most 500 uW | 358 uW | tt | extracted | met |
+| Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.468 ns | sf_hot | extracted | met (project row) |
+| NBL node step against the capacitor ratio | within 15% | 3.2% | sf_hot | extracted | met (project row) |
+| Sense margin, mean minus 4 sigma over 50 seeds | above 0 mV | 1286 mV | fs_cold | extracted | met (project goal) |
+| Write margin, mean minus 4 sigma over 200 seeds | at least 100 mV | 305 mV | fs_cold | schematic | met (project goal) |
+| Hold SNM, mean minus 4 sigma over 200 seeds | at least 200 mV | 555 mV | ss_cold | schematic | met (project goal) |
+| Disturb flip level, mean plus 4 sigma over 200 seeds | at most -600 mV | -934 mV | sf_hot | schematic | met (project goal) |
+| Write yield with the assist off, 200 seeds at 1.5 V | 1 | 1 | fs_cold and ss_cold | extracted | met (project stretch row) |
+| Write time with the assist off, worst of 200 seeds at 1.5 V | at most 2 ns | 0.337 ns | ss_cold | extracted | met (project stretch row) |
+| Model agreement, March C- bench and reset, controller flow | | | | | not built, on the pending list |
 
-The standby and power rows run on `darsa_core` alone until the March C- controller exists. The pending list in `signoff/pending` holds every part of the specification that is not built yet: the timed model, the controller and its flow, the drawn column, the datasheet and the planted faults.
+The standby and power rows run on `darsa_core` alone until the March C- controller exists. The pending list in `signoff/pending` holds every part of the specification that is not built yet (the timed model, the controller and its flow, the datasheet and their planted faults) and the CI cost, which is over its target.
+
+Outside CI, `make crossings` ran each block's shortest bench once at the four crossings of the ranges (`doc/crossings.rst`), and every row held. `make write-vmin` swept the supply at fs_cold (`doc/write_vmin.rst`).
+
+## What the assist buys
+
+The cell is sized for read stability, yet it writes without the assist at every corner and supply that the specification names. Over 200 seeds at 1.5 V the worst write time with the assist off is 0.337 ns at ss_cold and 0.308 ns at fs_cold, against 0.334 ns and 0.306 ns with it, so the kick, which arrives after most cells have flipped, shortens the worst write by 1 to 3 ps. The static write margin at fs_cold is 419 mV (mean of 200 seeds, sigma 29 mV), and the negative bitline adds its depth, 129 mV at fs_cold, on top. In supply it buys nothing here: every seed writes down to 1.10 V with and without it, and at 1.00 V the wordline does not rise within the clock-high phase. The NBL_DIS screen therefore found no cell among 200 seeds at fs_cold and ss_cold that writes only with the assist, so on this design it can only find a cell whose write margin has gone to a defect, such as an open or resistive access device.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Sense amplifier placed mirrored, inputs crossed | `tests/faults/sense_inputs_crossed.patch` | LVS of `signoff/column.toml` (the amplifier's drain nets are wired differently) |
+| Coupling capacitor drawn and entered at half its side | `tests/faults/coupling_cap_half_side.patch` | `nbl_level_column` (-58 mV at tt and no deeper than -85 mV at any corner), with DRC and LVS still clean |
+
+Both run in the faults check of `signoff/column.toml` on every CI run.
 
 ## Run time
 
-One `signoff sim signoff/darsa.toml macro --corner ss_cold` (four 661 ns runs of the whole core on transistors, in parallel on a machine shared with other runs) took 495 s of wall time, about 8 minutes a run. The other corners took 495 to 551 s. KLU is selected for every run because it cut a 101 ns run of the core at tt from 155 s to 91 s. The whole CI run of that commit took 23 minutes of wall time and 174 CPU-minutes on 8 cores.
+A macro run holds about 2.6 GB, and `.ci/run` starts no more simulations at once than the free memory holds (eight on a 24 GB machine). In the CI run named above the whole of CI took 40 min 42 s of wall time and 318 CPU-minutes on 8 cores, against a target of 40 minutes and 170 CPU-minutes. The macro was 143 CPU-minutes of it: each of its 12 runs took about 12 minutes with eight such runs side by side, against about 7 minutes for one run at tt beside three others while the time step was tuned. `write` took 76, `sense` 42, `wm` 13, `snm` 13, `standby` 12 and `disturb` 9 CPU-minutes. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%.
 
 ## Running it
 
@@ -72,7 +100,14 @@ The unit tests (the butterfly measurement) run with:
 
     make test
 
-CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints the pending list and runs `signoff run signoff/darsa.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, and is not a sign-off.
+The column is drawn, checked and simulated alone with:
+
+    make layout
+    signoff run signoff/column.toml
+
+The records outside CI run with `make crossings` and `make write-vmin` (about 30 minutes each on 8 cores), each writing its page in `doc/`.
+
+CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints the pending list and runs `signoff run` on `signoff/column.toml` and then on `signoff/darsa.toml`, and prints its own wall and CPU time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, and is not a sign-off.
 
 ## Tools
 
@@ -81,6 +116,9 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 | `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 | every simulation, through `signoff` |
 | xschem | leaf-cell schematics, netlisted by the Makefile with the PDK's `xschemrc` |
+| Magic 8.3 | the column's layout, drawn in batch from Tcl with the PDK's `magicrc`, and its extraction and DRC through `signoff` |
+| Netgen, KLayout | LVS and the second DRC deck, through `signoff` |
+| Python with the `klayout` module (`$PYTHON_EXE`) | the picture of the column |
 | sky130A PDK under `$PDK_ROOT` | device models and the kit's standard cells used as testbench drivers and loads |
 | Python 3 with numpy and pytest | the butterfly measurement and its tests |
 | GNU make, git | the build, and the check that the generated decks are committed as generated |
@@ -90,9 +128,11 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (schematic and symbol each) |
-| `spice/` | `column`, `decoder` and `darsa_core` as SPICE subcircuits, with estimated wire loads |
-| `benches/` | ngspice testbenches; `gen_core_benches.py` writes `macro.sp`, `standby.sp` and `power.sp` |
+| `spice/` | `column`, `decoder` and `darsa_core` as SPICE subcircuits, with estimated loads of the wires outside the drawn column |
+| `layout/` | the column's Magic Tcl scripts, one a leaf, the floorplan of shared tracks, and the picture's script |
+| `benches/` | ngspice testbenches; `gen_core_benches.py` writes `macro.sp`, `standby.sp`, `power.sp` and `column_nbl.sp` |
+| `sweeps/` | the records run outside CI: the crossings' configuration and the write supply floor, each with the script that writes its page |
 | `darsa/` | the butterfly (largest-square) measurement |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configurations (`darsa.toml`, `column.toml`), the locked limits and the pending list |
+| `doc/` | design review, design notes, the generated records of the crossings and the supply floor, and the column's picture |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
