@@ -32,34 +32,29 @@ $(CORE_BENCHES) &: benches/gen_core_benches.py
 	python3 benches/gen_core_benches.py
 
 # LAYOUT
-# Magic draws the column from its Tcl script in build/layout, where it also leaves
-# each leaf's GDS. A Tcl error leaves no GDS, so the recipe checks for it.
+# Magic draws the column from its Tcl scripts in build/layout. A Tcl error leaves no GDS,
+# so the recipe checks for one. make layout-CELL draws one leaf cell alone, such as
+# layout-sense_amp or layout-bitcell_array.
 LEAVES := bitcell precharge write_driver sense_amp
-LAYOUT_SOURCES := layout/column.tcl layout/floorplan.tcl $(LEAVES:%=layout/%.tcl)
+LAYOUT_SOURCES := layout/floorplan.tcl $(LEAVES:%=layout/%.tcl)
 
-.PHONY: layout $(LEAVES:%=layout-%) layout-bitcell_array
+.PHONY: layout
 layout: build/layout/column.gds
 
-build/layout/column.gds: $(LAYOUT_SOURCES)
+build/layout/column.gds: layout/column.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/column.tcl </dev/null >column.log 2>&1
 	@test -s $@ || { tail -20 build/layout/column.log; echo "magic wrote no $@"; exit 1; }
 
-$(LEAVES:%=layout-%): layout-%: layout/%.tcl layout/floorplan.tcl layout/leaf.tcl
+layout-%: layout/leaf.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
 	rm -f build/layout/$*.gds
-	cd build/layout && LEAF=$* $(MAGIC) ../../layout/leaf.tcl </dev/null >$*.log 2>&1
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/leaf.tcl </dev/null >$*.log 2>&1
 	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; echo "magic wrote no build/layout/$*.gds"; exit 1; }
 
-layout-bitcell_array: layout/bitcell.tcl layout/floorplan.tcl layout/leaf.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/bitcell_array.gds
-	cd build/layout && LEAF=bitcell CELL=bitcell_array $(MAGIC) ../../layout/leaf.tcl </dev/null >bitcell_array.log 2>&1
-	@test -s build/layout/bitcell_array.gds || { tail -20 build/layout/bitcell_array.log; echo "magic wrote no build/layout/bitcell_array.gds"; exit 1; }
-
 # PLOTS
-# The column's picture in the datasheet, rendered from the built GDS.
+# The column's picture, rendered from the built GDS.
 doc/column.png: build/layout/column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py
 
