@@ -1,7 +1,7 @@
 Design notes
 ============
 
-We keep one note for each design failure met while building the macro, with its cause and the fix. Figures come from schematic runs at the corner named.
+We keep one note for each design failure met while building the macro, with its cause and the fix, and a few records that the design rests on. Figures come from runs at the corner named, on the schematic with estimated wire loads until the column was drawn, and on the extracted column where a note says so.
 
 
 Write margin read low with a fast bitline ramp
