@@ -42,7 +42,7 @@ One column is drawn in Magic from Tcl scripts under the kit's ordinary logic rul
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 923f86a with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics. Schematic means the schematic cell alone. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 8f28667 with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). An earlier CI run of commit 923f86a, which differs only in the Makefile's layout rules and in documents, gave the same figures. Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics. Schematic means the schematic cell alone. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Both run in the faults check of `signoff/column.toml` on every CI run.
 
 ## Run time
 
-A macro run holds about 2.6 GB, and `.ci/run` starts no more simulations at once than the free memory holds (eight on a 24 GB machine). In the CI run named above the whole of CI took 40 min 42 s of wall time and 318 CPU-minutes on 8 cores, against a target of 40 minutes and 170 CPU-minutes. The macro was 143 CPU-minutes of it: each of its 12 runs took about 12 minutes with eight such runs side by side, against about 7 minutes for one run at tt beside three others while the time step was tuned. `write` took 76, `sense` 42, `wm` 13, `snm` 13, `standby` 12 and `disturb` 9 CPU-minutes. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%.
+A macro run holds about 2.6 GB, and `.ci/run` starts no more simulations at once than the free memory holds (eight on a 24 GB machine). In the CI run named above the whole of CI took 35 min 32 s of wall time and 276 CPU-minutes on 8 cores, against a target of 40 minutes and 170 CPU-minutes (the run of 923f86a took 40 min 42 s and 318 CPU-minutes). The macro was 117 CPU-minutes of it: each of its 12 runs took about 10 minutes with eight such runs side by side, against about 7 minutes for one run at tt beside three others while the time step was tuned. `write` took 69, `sense` 35, `wm` 15, `snm` 12, `standby` 9 and `disturb` 7 CPU-minutes. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%.
 
 ## Running it
 
@@ -96,7 +96,7 @@ The main testbench writes and reads the checkerboard through the whole core on t
     make
     signoff sim signoff/darsa.toml macro --corner tt
 
-The unit tests (the butterfly measurement) run with:
+The unit tests (the butterfly measurement, and the check that the MIM sizes in the write driver's schematic equal the drawn plates, which LVS compares only by area) run with:
 
     make test
 
