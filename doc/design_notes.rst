@@ -107,12 +107,12 @@ Every wire inside the drawn column is extracted, and the estimates of the wordli
 Write supply floor set by the periphery
 ---------------------------------------
 
-``make write-vmin`` (page ``doc/write_vmin.rst``) wrote every one of 200 seeds at fs_cold down to 1.10 V, with the assist and without it, within the clock-high phase at 50 MHz. At 1.00 V every run gave no value in both cases, because the wordline never reached 50% of the supply within that phase: the control, decoder and wordline driver, not the cell, set the floor. So on this column the assist buys no supply, and the NBL_DIS screen found no seed that writes only with the assist at 1.5 V or at 1.1 V. In the CI run of commit 8f28667 the worst write time of 200 seeds at 1.5 V was 0.334 ns with the assist and 0.337 ns without it at ss_cold, and 0.306 ns and 0.308 ns at fs_cold, so the kick, which comes after most cells have flipped, saves 1 to 3 ps. Its margin is its depth below ground (129 mV at fs_cold) on top of a static write margin of 419 mV at fs_cold (mean of 200 seeds, sigma 29 mV). The screen can therefore find only a cell whose write margin a defect has taken, not a mismatch tail.
+``make write-vmin`` (page ``doc/write_vmin.rst``) wrote every one of 200 seeds at fs_cold down to 1.10 V, with the assist and without it, within the clock-high phase at 50 MHz. At 1.00 V every run gave no value in both cases, because the wordline never reached 50% of the supply within that phase: the control, decoder and wordline driver, not the cell, set the floor. So on this column the assist buys no supply, and the NBL_DIS screen found no seed that writes only with the assist at 1.5 V or at 1.1 V. In the CI run of commit 817be8f the worst write time of 200 seeds at 1.5 V was 0.334 ns with the assist and 0.337 ns without it at ss_cold, and 0.306 ns and 0.308 ns at fs_cold, so the kick, which comes after most cells have flipped, saves 1 to 3 ps. Its margin is its depth below ground (129 mV at fs_cold) on top of a static write margin of 419 mV at fs_cold (mean of 200 seeds, sigma 29 mV). The screen can therefore find only a cell whose write margin a defect has taken, not a mismatch tail.
 
 NBL step against the capacitor ratio
 ------------------------------------
 
-The ``nbl`` slice prints the NBL node's step across the kick edge beside VDD*Ck/(Ck + Cb + Cn + Cbl), with Cbl and Ck + Cb + Cn taken as small-signal capacitances of BL and of the NBL node in the same run's extracted netlist, and Ck from the kit's MIM model at the corner. The table is from the CI run of ``bash .ci/run`` on a clean clone of commit 8f28667 (``signoff run signoff/darsa.toml``, bench ``nbl``, extracted column). Cb is the ballast's value from the kit's model at the corner, and Cn is the NBL node's total less Ck and Cb. All capacitances are in fF, levels in mV.
+The ``nbl`` slice prints the NBL node's step across the kick edge beside VDD*Ck/(Ck + Cb + Cn + Cbl), with Cbl and Ck + Cb + Cn taken as small-signal capacitances of BL and of the NBL node in the same run's extracted netlist, and Ck from the kit's MIM model at the corner. The table is from the CI run of ``bash .ci/run`` on a clean clone of commit 817be8f (``signoff run signoff/darsa.toml``, bench ``nbl``, extracted column). Cb is the ballast's value from the kit's model at the corner, and Cn is the NBL node's total less Ck and Cb. All capacitances are in fF, levels in mV.
 
 =======  =====  =====  =====  =====  =====  =====  =====  ========
 Corner   Ck     Cb     Cbl    Cn     Ratio  Step   Start  BL level

@@ -178,8 +178,8 @@ against the built netlists. The table keeps the findings that this part of the w
        looser charge tolerance and device bypass were tried on ``macro`` and rejected, because
        at ss_cold they moved the access time by 5% and 1%.
      - ``.ci/run`` prints its wall time and the CPU time of its children; the README records
-       both. The CI run of commit 8f28667 took 276 CPU-minutes and 35 min 32 s, over the
-       CPU target, which stays on the pending list (``ci_cost``)
+       both. The CI runs of this work took 236 to 318 CPU-minutes and 30 to 41 minutes, over
+       the CPU target, which stays on the pending list (``ci_cost``)
    * - T4
      - The kick delay was measured only in the slice, whose lumped loads stand in for the other
        fifteen columns.

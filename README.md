@@ -42,7 +42,7 @@ One column is drawn in Magic from Tcl scripts under the kit's ordinary logic rul
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 8f28667 with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). An earlier CI run of commit 923f86a, which differs only in the Makefile's layout rules and in documents, gave the same figures. Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics. Schematic means the schematic cell alone. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 817be8f with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). The earlier CI runs of commits 923f86a and 8f28667, which differ from it only in the Makefile's layout rules, a unit test and documents, gave the same figures. Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics. Schematic means the schematic cell alone. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Both run in the faults check of `signoff/column.toml` on every CI run.
 
 ## Run time
 
-A macro run holds about 2.6 GB, and `.ci/run` starts no more simulations at once than the free memory holds (eight on a 24 GB machine). In the CI run named above the whole of CI took 35 min 32 s of wall time and 276 CPU-minutes on 8 cores, against a target of 40 minutes and 170 CPU-minutes (the run of 923f86a took 40 min 42 s and 318 CPU-minutes). The macro was 117 CPU-minutes of it: each of its 12 runs took about 10 minutes with eight such runs side by side, against about 7 minutes for one run at tt beside three others while the time step was tuned. `write` took 69, `sense` 35, `wm` 15, `snm` 12, `standby` 9 and `disturb` 7 CPU-minutes. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%.
+A macro run holds about 2.6 GB, and `.ci/run` starts no more simulations at once than the free memory holds (eight on a 24 GB machine). In the CI run named above the whole of CI took 30 min 20 s of wall time and 236 CPU-minutes on 8 cores, against a target of 40 minutes and 170 CPU-minutes. The same work took 35 min 32 s and 276 CPU-minutes for 8f28667 and 40 min 42 s and 318 CPU-minutes for 923f86a, so the figure moves by a third from run to run on this machine. In the run named above the macro was 103 CPU-minutes: each of its 12 runs took about 9 minutes with eight such runs side by side, against about 7 minutes for one run at tt beside three others while the time step was tuned. `write` took 57, `sense` 34, `wm` 10, `snm` 9, `standby` 8 and `disturb` 6 CPU-minutes. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%.
 
 ## Running it
 
