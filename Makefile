@@ -47,10 +47,10 @@ build/layout/column.gds: layout/column.tcl $(LAYOUT_SOURCES)
 	cd build/layout && $(MAGIC) ../../layout/column.tcl </dev/null >column.log 2>&1
 	@test -s $@ || { tail -20 build/layout/column.log; echo "magic wrote no $@"; exit 1; }
 
-layout-%: layout/leaf.tcl $(LAYOUT_SOURCES)
+layout-%: layout/column.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
 	rm -f build/layout/$*.gds
-	cd build/layout && CELL=$* $(MAGIC) ../../layout/leaf.tcl </dev/null >$*.log 2>&1
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/column.tcl </dev/null >$*.log 2>&1
 	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; echo "magic wrote no build/layout/$*.gds"; exit 1; }
 
 # PLOTS

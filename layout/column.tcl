@@ -6,6 +6,16 @@ foreach leaf {bitcell precharge write_driver sense_amp} {
 drc off
 units microns
 
+# ONE LEAF ALONE
+# make layout-CELL sets CELL, as in make layout-sense_amp, and gets that cell alone.
+if {[info exists env(CELL)]} {
+    draw_$env(CELL)
+    load $env(CELL)
+    select top cell
+    gds write $env(CELL).gds
+    quit -noprompt
+}
+
 # LEAVES
 # The kit's search path holds a bitcell_array of its own, so the array is
 # drawn before anything could load that name.
