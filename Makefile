@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists clean
-all: netlists benches layout
+all: netlists benches layout bist-netlist
 
 netlists: $(NETLISTS)
 
@@ -23,7 +23,7 @@ clean:
 test: netlists
 	python3 -m pytest -q tests
 
-CORE_BENCHES := benches/macro.sp benches/standby.sp benches/power.sp benches/column_nbl.sp
+CORE_BENCHES := benches/macro.sp benches/standby.sp benches/power.sp benches/march.sp benches/column_nbl.sp benches/model_core.sp
 
 benches: $(CORE_BENCHES)
 
@@ -58,6 +58,12 @@ layout-%: layout/column.tcl $(LAYOUT_SOURCES)
 doc/column.png: build/layout/column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py
 
+# The datasheet's plots, each from its own runs in build/plots. access.png reads the timed
+# model's runs in build/model, which make model-timing leaves, and fails without them.
+.PHONY: plots
+plots: all
+	python3 sweeps/plots.py
+
 # SWEEPS
 # Records run outside CI. Each writes a generated page in doc/, failures included.
 .PHONY: write-vmin crossings
@@ -67,3 +73,27 @@ write-vmin: all
 crossings: all
 	-signoff run sweeps/crossings.toml --only spec
 	python3 sweeps/crossings_doc.py
+
+# CONTROLLER
+# The stock flow places and routes darsa_bist in build/flow. Its final netlist becomes a
+# subcircuit on the kit's cells, which ngspice must solve at an operating point in reset.
+.PHONY: bist-netlist
+bist-netlist: build/flow/darsa_bist.spice
+
+build/flow/darsa_bist.spice: rtl/darsa_bist.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/report.tcl flow/to_spice.py flow/check_spice.sh
+	bash flow/run.sh
+	python3 flow/to_spice.py build/flow/results/sky130hd/darsa_bist/base/6_final.v -o $@
+	bash flow/check_spice.sh $@
+
+# TIMED MODEL
+# The model bench runs at each corner in build/model, two at a time, and each corner's
+# parameter file is copied to rtl/timing, where it is committed.
+MODEL_CORNERS := tt ss_cold ff_hot fs_cold sf_hot
+.PHONY: model-timing $(MODEL_CORNERS:%=model-timing-%)
+model-timing: all
+	$(MAKE) -j 2 $(MODEL_CORNERS:%=model-timing-%)
+
+$(MODEL_CORNERS:%=model-timing-%): model-timing-%:
+	signoff sim signoff/darsa.toml model --corner $* --out build/model/$*
+	@mkdir -p rtl/timing
+	cp build/model/$*/spec/model/$*/$*.svh rtl/timing/$*.svh

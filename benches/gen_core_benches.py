@@ -18,6 +18,9 @@ GENERATED = "* Written by benches/gen_core_benches.py. Edit the generator, not t
 TRAN = ".tran 0.1n %.1fn 0 1n"
 LATCH = ("xsa_qi", "xsa_qn")  # sense amplifier output latch: high and low while Q is high
 TEST_PINS = {"tsel": "0", "tcen": "{vdd}", "twen": "{vdd}", "ta0": "0", "ta1": "0", "ta2": "0", "ta3": "0", "td": "0"}
+BIST_OUTPUTS = ["bist_done", "bist_fail"] + [f"bist_faddr{b}" for b in range(4)]
+CORE = "xcore"               # darsa_core alone
+MACRO = "xdarsa.xcore"       # darsa_core inside darsa, beside the controller
 
 
 def checker(word, bit):
@@ -50,13 +53,17 @@ def complement(text):
     return "0" if text != "0" else "{vdd}"
 
 
-def core(title, params=""):
+def core(title, params="", controller=False):
+    """darsa_core alone, with its test port held off, or darsa with the controller's flow netlist."""
     pins = "clk cen wen a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)) + " " + " ".join(f"q{b}" for b in range(BITS))
     lines = [f"* {title}",
              GENERATED,
              ".include ../spice/column.spice",
              ".include ../spice/decoder.spice",
              ".include ../spice/darsa_core.spice"]
+    if controller:
+        lines += [".include ../build/flow/darsa_bist.spice",
+                  ".include ../spice/darsa.spice"]
     lines += [f".param {params}"] if params else []
     lines += ["",
               "* SUPPLIES",
@@ -64,20 +71,27 @@ def core(title, params=""):
               "vdd vdd 0 {vdd}",
               "vio vio 0 {vdd}",
               "",
-              "* CORE",
-              f"xcore {pins} nbl_dis tsel tcen twen ta0 ta1 ta2 ta3 td vdd 0 darsa_core",
-              "",
+              "* MACRO" if controller else "* CORE"]
+    if controller:
+        lines.append(f"xdarsa {pins} nbl_dis bist_start {' '.join(BIST_OUTPUTS)} vdd 0 darsa")
+    else:
+        lines.append(f"xcore {pins} nbl_dis tsel tcen twen ta0 ta1 ta2 ta3 td vdd 0 darsa_core")
+    lines += ["",
               "* OUTPUT LOADS",
+              "* Each output drives a kit inverter and 10 fF of wire (estimate)." if controller else
               "* Each Q drives a kit inverter and 10 fF of wire (estimate)."]
     for b in range(BITS):
         lines += [f"xload{b} q{b} 0 0 vio vio qload{b} sky130_fd_sc_hd__inv_1", f"cq{b} q{b} 0 10f"]
+    for name in BIST_OUTPUTS if controller else []:
+        lines += [f"xload_{name} {name} 0 0 vio vio {name}_load sky130_fd_sc_hd__inv_1", f"c{name} {name} 0 10f"]
     return lines
 
 
-def drivers(waves):
-    """Every pin is driven by a kit buffer from a PWL source; the test port is held off."""
+def drivers(waves, controller=False):
+    """Every pin is driven by a kit buffer from a PWL source; the test port, or BIST_START, is held off."""
+    idle = {"bist_start": "0"} if controller else TEST_PINS
     lines = ["", "* PIN DRIVERS"]
-    for name, wave in (waves | {name: value for name, value in TEST_PINS.items() if name not in waves}).items():
+    for name, wave in (waves | {name: value for name, value in idle.items() if name not in waves}).items():
         lines += [f"v{name} {name}_src 0 {wave}", f"xbuf_{name} {name}_src 0 0 vio vio {name} sky130_fd_sc_hd__buf_2"]
     return lines
 
@@ -117,22 +131,22 @@ def access_waves(cycles, first, outside=True, dis_toggle=True):
     return waves | {"cen": pwl(cen), "wen": pwl(wen), "nbl_dis": pwl(dis)}
 
 
-def cell_states(value):
+def cell_states(value, core=CORE):
     """.ic lines that set every cell; value(word, bit) is the level of node q."""
     lines = []
     for word in range(WORDS):
         for bit in range(BITS):
             high = value(word, bit)
-            lines.append(f".ic v(xcore.xcol{bit}.xc{word}_q)={high} v(xcore.xcol{bit}.xc{word}_qb)={complement(high)}")
+            lines.append(f".ic v({core}.xcol{bit}.xc{word}_q)={high} v({core}.xcol{bit}.xc{word}_qb)={complement(high)}")
     return lines
 
 
-def latch_states(value):
+def latch_states(value, core=CORE):
     """.ic lines that set the output latches; value(bit) is the level of Q."""
     lines = []
     for bit in range(BITS):
         high, low = LATCH
-        lines.append(f".ic v(xcore.xcol{bit}.{high})={value(bit)} v(xcore.xcol{bit}.{low})={complement(value(bit))}")
+        lines.append(f".ic v({core}.xcol{bit}.{high})={value(bit)} v({core}.xcol{bit}.{low})={complement(value(bit))}")
     return lines
 
 
@@ -235,15 +249,16 @@ def standby():
     first = 20.0
     zeros, ones = ["0"] * BITS, ["{vdd}"] * BITS
     cycles = [("r", 0, zeros), ("w", 1, ones)]
-    lines = core("DARSA core standby current, clock stopped low after a read and a write", "nbl_dis=0")
+    lines = core("DARSA standby current, clock stopped low after a read and a write, controller idle", "nbl_dis=0", controller=True)
     lines += ["",
               "* STIMULUS",
               "* Read word 0 (all zeros), write ones into word 1, then the clock stops low and every pin holds.",
+              "* BIST_START stays low, so the controller is held in reset.",
               "* Q keeps the zeros read, which leaves every output driver PMOS off."]
-    lines += drivers(access_waves(cycles, first, outside=False, dis_toggle=False))
+    lines += drivers(access_waves(cycles, first, outside=False, dis_toggle=False), controller=True)
     lines += ["", "* INITIAL STATE", "* Word 0 holds zeros and the rest ones; the output latches start at one, so the read moves them."]
-    lines += cell_states(lambda word, bit: "0" if word == 0 else "{vdd}")
-    lines += latch_states(lambda bit: "{vdd}")
+    lines += cell_states(lambda word, bit: "0" if word == 0 else "{vdd}", MACRO)
+    lines += latch_states(lambda bit: "{vdd}", MACRO)
     lines += ["",
               "* ANALYSIS",
               "* The average is taken 50 ns after the last access, once every node has settled.",
@@ -264,15 +279,15 @@ def power():
         data = [level(checker(word, bit)) for bit in range(BITS)]
         cycles += [("w", word, data), ("r", word, data)]
     start, stop = edge(2, first), edge(len(cycles), first)
-    lines = core("DARSA core average power, alternating write and read at 50 MHz", "pattern=0 nbl_dis=0")
+    lines = core("DARSA average power, alternating write and read at 50 MHz, controller idle", "pattern=0 nbl_dis=0", controller=True)
     lines += ["",
               "* STIMULUS",
               "* Four words are written and read back in turn with the checkerboard, so every bitline pair",
               "* swings in every write and every Q moves in every read."]
-    lines += drivers(access_waves(cycles, first, outside=False, dis_toggle=False))
+    lines += drivers(access_waves(cycles, first, outside=False, dis_toggle=False), controller=True)
     lines += ["", "* INITIAL STATE", "* Every cell starts opposite to the pattern."]
-    lines += cell_states(lambda word, bit: level(1 - checker(word, bit)))
-    lines += latch_states(lambda bit: level(1 - checker(0, bit)))
+    lines += cell_states(lambda word, bit: level(1 - checker(word, bit)), MACRO)
+    lines += latch_states(lambda bit: level(1 - checker(0, bit)), MACRO)
     lines += ["",
               "* ANALYSIS",
               "* Power is averaged over six whole cycles after two cycles of warm-up.",
@@ -281,6 +296,70 @@ def power():
               f".meas tran i_avg avg i(vdd) from={start:.1f}n to={stop:.1f}n",
               ".meas tran p_avg_uw param='-i_avg*vdd*1e6'",
               ".end"]
+    return lines
+
+
+# MARCH C- ON TRANSISTORS
+
+def march():
+    """BIST_START rises in the first clock-low phase. The synchroniser releases at the second edge,
+    the controller sets up the first write at the third, and the core registers one March C-
+    operation at every edge from the fourth on: w0 up through the sixteen words, then r0 and w1
+    for each word up. The run ends after the w1 of word 8."""
+    first, start = 20.0, 5.0
+    operations = [("w", word, 0) for word in range(WORDS)]
+    for word in range(9):
+        operations += [("r", word, 0), ("w", word, 1)]
+    begin = 3
+    end = edge(begin + len(operations), first)
+
+    clock = [(0.0, "0")]
+    for cycle in range(begin + len(operations)):
+        clock += [(edge(cycle, first), "{vdd}"), (edge(cycle, first) + PERIOD / 2, "0")]
+    waves = {"clk": pwl(clock), "cen": "{vdd}", "wen": "{vdd}", "bist_start": pwl([(0.0, "0"), (start, "{vdd}")])}
+    waves |= {f"a{bit}": "0" for bit in range(4)} | {f"d{bit}": "0" for bit in range(BITS)}
+
+    lines = core("DARSA March C- from BIST_START through the controller's flow netlist, first two elements", "nbl_dis=0", controller=True)
+    lines += ["",
+              "* STIMULUS",
+              "* The functional pins hold an idle core (CEN high). BIST_START is low at power-up, which",
+              f"* resets the controller, and rises at {start:g} ns with the clock low."]
+    lines += drivers(waves, controller=True)
+    lines += ["",
+              "* INITIAL STATE",
+              "* Every cell starts at 1, so every w0 must flip a word, and the output latches start at 1,",
+              "* so every r0 moves Q."]
+    lines += cell_states(lambda word, bit: "{vdd}", MACRO)
+    lines += latch_states(lambda bit: "{vdd}", MACRO)
+
+    saved = ["clk", "bist_fail", "bist_done"] + [f"{MACRO}.xcol{b}.xc{w}_q" for w in range(WORDS) for b in range(BITS)]
+    lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in saved), TRAN % (end + 1.0)]
+
+    lines += ["",
+              "* WRITE CHECKS",
+              "* The addressed word is read from the storage nodes 15 ns after the edge that registered",
+              "* its write, once the wordline is down. A word with any wrong bit counts once."]
+    words = []
+    for index, (operation, word, data) in enumerate(operations):
+        if operation != "w":
+            continue
+        when = edge(begin + index, first) + 15.0
+        bits = []
+        for bit in range(BITS):
+            name = f"s_o{index}_b{bit}"
+            lines.append(f".meas tran {name} find v({MACRO}.xcol{bit}.xc{word}_q) at={when:.3f}n")
+            bits.append(f"({name} < vdd/2)" if data else f"({name} > vdd/2)")
+        lines.append(f".meas tran word_o{index} param='({' + '.join(bits)}) > 0'")
+        words.append(f"word_o{index}")
+
+    lines += ["", "* ERROR COUNT", "* Wrong words, plus one if BIST_FAIL rose at any time."]
+    lines.append(f".meas tran fail_max max v(bist_fail) from={first:.1f}n to={end:.1f}n")
+    running = "(fail_max > vdd/2)"
+    for start_index in range(0, len(words), 8):
+        name = f"words_part{start_index // 8}"
+        lines.append(f".meas tran {name} param='{' + '.join(words[start_index:start_index + 8])}'")
+        running += f" + {name}"
+    lines += [f".meas tran errors param='{running}'", ".end"]
     return lines
 
 
@@ -433,9 +512,60 @@ def column_nbl():
               ".end"]
     return lines
 
+
+# TIMED MODEL
+
+def model_core():
+    first, word = 1.0, 5
+    end = first + PERIOD / 2 - 1.0
+    pattern = [checker(word, bit) for bit in range(BITS)]
+    address = {f"a{bit}": "{vdd}" if (word >> bit) & 1 else "0" for bit in range(4)}
+    waves = {"clk": pwl([(0.0, "0"), (first, "{vdd}")]), "cen": "0", "wen": "{vdd}", "nbl_dis": "0"}
+    waves |= address | {f"d{bit}": "0" for bit in range(BITS)}
+
+    lines = core("DARSA core, one checkerboard read for the timed model's access time")
+    lines += ["",
+              "* STIMULUS",
+              f"* One read of word {word}. The pins hold their levels from the start, and CLK rises at {first:g} ns",
+              "* and stays high to the end of the run."]
+    lines += drivers(waves)
+    lines += ["",
+              "* INITIAL STATE",
+              f"* Word {word} holds the checkerboard, and the output latches start opposite to it, so half the Q bits",
+              "* rise and half fall. The other cells are left to the operating point, where each settles to one",
+              "* side, because every node under .ic slows the operating point by about 0.1 s (the run at tt took",
+              "* 94 s with all 256 cells set and 28 s with one word)."]
+    for bit in range(BITS):
+        high = "{vdd}" if pattern[bit] else "0"
+        lines.append(f".ic v(xcore.xcol{bit}.xc{word}_q)={high} v(xcore.xcol{bit}.xc{word}_qb)={complement(high)}")
+    lines += latch_states(lambda bit: "0" if pattern[bit] else "{vdd}")
+
+    lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in ["clk"] + [f"q{b}" for b in range(BITS)]), TRAN % end]
+
+    lines += ["", "* READ CHECK", "* Every Q must hold the word read at the end of the run."]
+    for bit in range(BITS):
+        lines.append(f".meas tran q_end_b{bit} find v(q{bit}) at={end - 0.1:.3f}n")
+    terms = [f"(q_end_b{bit} {'<' if pattern[bit] else '>'} vdd/2)" for bit in range(BITS)]
+    lines.append(f".meas tran errors param='{' + '.join(terms)}'")
+
+    lines += ["", "* ACCESS TIME", "* Clock at 50% to each Q at 50%; the slowest bit counts."]
+    running = None
+    for bit in range(BITS):
+        name = f"ta_b{bit}"
+        lines.append(f".meas tran {name} trig v(clk) val='vdd/2' rise=1 targ v(q{bit}) val='vdd/2' td={first:.3f}n cross=1")
+        if running:
+            lines.append(f".meas tran tmax_b{bit} param='max({running}, {name})'")
+            running = f"tmax_b{bit}"
+        else:
+            running = name
+    lines += [f".meas tran t_access_ns param='{running}*1e9'", ".end"]
+    return lines
+
+
 def main():
     folder = pathlib.Path(__file__).parent
-    for name, lines in (("macro", macro()), ("standby", standby()), ("power", power()), ("column_nbl", column_nbl())):
+    for name, lines in (("macro", macro()), ("standby", standby()), ("power", power()), ("march", march()),
+                        ("column_nbl", column_nbl()), ("model_core", model_core())):
         (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -65,11 +65,17 @@ echo "c_bl_ff = $c_bl_ff"
 echo "c_nbl_ff = $c_nbl_ff"
 
 * WRITE
-save v(vdd) v(ck_ff) v(nbl_kick) v(nbl_hold) v(xcol.bl) v(xcol.nbl) v(xcol.xc0_q) v(xcol.xc0_qb) v(xcol.xc1_q) v(xcol.xc1_qb) v(xcol.xc2_q) v(xcol.xc2_qb) v(xcol.xc3_q) v(xcol.xc3_qb) v(xcol.xc4_q) v(xcol.xc4_qb) v(xcol.xc5_q) v(xcol.xc5_qb) v(xcol.xc6_q) v(xcol.xc6_qb) v(xcol.xc7_q) v(xcol.xc7_qb) v(xcol.xc8_q) v(xcol.xc8_qb) v(xcol.xc9_q) v(xcol.xc9_qb) v(xcol.xc10_q) v(xcol.xc10_qb) v(xcol.xc11_q) v(xcol.xc11_qb) v(xcol.xc12_q) v(xcol.xc12_qb) v(xcol.xc13_q) v(xcol.xc13_qb) v(xcol.xc14_q) v(xcol.xc14_qb) v(xcol.xc15_q) v(xcol.xc15_qb)
+save v(vdd) v(ck_ff) v(wl0) v(nbl_kick) v(nbl_hold) v(xcol.bl) v(xcol.nbl) v(xcol.xc0_q) v(xcol.xc0_qb) v(xcol.xc1_q) v(xcol.xc1_qb) v(xcol.xc2_q) v(xcol.xc2_qb) v(xcol.xc3_q) v(xcol.xc3_qb) v(xcol.xc4_q) v(xcol.xc4_qb) v(xcol.xc5_q) v(xcol.xc5_qb) v(xcol.xc6_q) v(xcol.xc6_qb) v(xcol.xc7_q) v(xcol.xc7_qb) v(xcol.xc8_q) v(xcol.xc8_qb) v(xcol.xc9_q) v(xcol.xc9_qb) v(xcol.xc10_q) v(xcol.xc10_qb) v(xcol.xc11_q) v(xcol.xc11_qb) v(xcol.xc12_q) v(xcol.xc12_qb) v(xcol.xc13_q) v(xcol.xc13_qb) v(xcol.xc14_q) v(xcol.xc14_qb) v(xcol.xc15_q) v(xcol.xc15_qb)
 tran 20p 20n 0 0.2n
 let half = v(vdd)[0]/2
 let ck_ff = v(ck_ff)[0]
 echo "ck_ff = $&ck_ff"
+
+* WAVEFORMS
+* For the datasheet's plot, written into the run folder.
+set wr_singlescale
+set wr_vecnames
+wrdata nbl_wave.dat v(xcol.bl) v(xcol.nbl) v(wl0)
 
 * NEGATIVE BITLINE
 * v_nbl_mv takes t_flip, so a selected cell that never flips voids the run.

@@ -1,8 +1,10 @@
-* DARSA core standby current, clock stopped low after a read and a write
+* DARSA standby current, clock stopped low after a read and a write, controller idle
 * Written by benches/gen_core_benches.py. Edit the generator, not this deck.
 .include ../spice/column.spice
 .include ../spice/decoder.spice
 .include ../spice/darsa_core.spice
+.include ../build/flow/darsa_bist.spice
+.include ../spice/darsa.spice
 .param nbl_dis=0
 
 * SUPPLIES
@@ -10,11 +12,11 @@
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
 
-* CORE
-xcore clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 nbl_dis tsel tcen twen ta0 ta1 ta2 ta3 td vdd 0 darsa_core
+* MACRO
+xdarsa clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 nbl_dis bist_start bist_done bist_fail bist_faddr0 bist_faddr1 bist_faddr2 bist_faddr3 vdd 0 darsa
 
 * OUTPUT LOADS
-* Each Q drives a kit inverter and 10 fF of wire (estimate).
+* Each output drives a kit inverter and 10 fF of wire (estimate).
 xload0 q0 0 0 vio vio qload0 sky130_fd_sc_hd__inv_1
 cq0 q0 0 10f
 xload1 q1 0 0 vio vio qload1 sky130_fd_sc_hd__inv_1
@@ -47,9 +49,22 @@ xload14 q14 0 0 vio vio qload14 sky130_fd_sc_hd__inv_1
 cq14 q14 0 10f
 xload15 q15 0 0 vio vio qload15 sky130_fd_sc_hd__inv_1
 cq15 q15 0 10f
+xload_bist_done bist_done 0 0 vio vio bist_done_load sky130_fd_sc_hd__inv_1
+cbist_done bist_done 0 10f
+xload_bist_fail bist_fail 0 0 vio vio bist_fail_load sky130_fd_sc_hd__inv_1
+cbist_fail bist_fail 0 10f
+xload_bist_faddr0 bist_faddr0 0 0 vio vio bist_faddr0_load sky130_fd_sc_hd__inv_1
+cbist_faddr0 bist_faddr0 0 10f
+xload_bist_faddr1 bist_faddr1 0 0 vio vio bist_faddr1_load sky130_fd_sc_hd__inv_1
+cbist_faddr1 bist_faddr1 0 10f
+xload_bist_faddr2 bist_faddr2 0 0 vio vio bist_faddr2_load sky130_fd_sc_hd__inv_1
+cbist_faddr2 bist_faddr2 0 10f
+xload_bist_faddr3 bist_faddr3 0 0 vio vio bist_faddr3_load sky130_fd_sc_hd__inv_1
+cbist_faddr3 bist_faddr3 0 10f
 
 * STIMULUS
 * Read word 0 (all zeros), write ones into word 1, then the clock stops low and every pin holds.
+* BIST_START stays low, so the controller is held in reset.
 * Q keeps the zeros read, which leaves every output driver PMOS off.
 
 * PIN DRIVERS
@@ -101,297 +116,283 @@ vwen wen_src 0 pwl(0 {vdd} 21.000n {vdd} 21.100n 0)
 xbuf_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 vnbl_dis nbl_dis_src 0 {vdd*nbl_dis}
 xbuf_nbl_dis nbl_dis_src 0 0 vio vio nbl_dis sky130_fd_sc_hd__buf_2
-vtsel tsel_src 0 0
-xbuf_tsel tsel_src 0 0 vio vio tsel sky130_fd_sc_hd__buf_2
-vtcen tcen_src 0 {vdd}
-xbuf_tcen tcen_src 0 0 vio vio tcen sky130_fd_sc_hd__buf_2
-vtwen twen_src 0 {vdd}
-xbuf_twen twen_src 0 0 vio vio twen sky130_fd_sc_hd__buf_2
-vta0 ta0_src 0 0
-xbuf_ta0 ta0_src 0 0 vio vio ta0 sky130_fd_sc_hd__buf_2
-vta1 ta1_src 0 0
-xbuf_ta1 ta1_src 0 0 vio vio ta1 sky130_fd_sc_hd__buf_2
-vta2 ta2_src 0 0
-xbuf_ta2 ta2_src 0 0 vio vio ta2 sky130_fd_sc_hd__buf_2
-vta3 ta3_src 0 0
-xbuf_ta3 ta3_src 0 0 vio vio ta3 sky130_fd_sc_hd__buf_2
-vtd td_src 0 0
-xbuf_td td_src 0 0 vio vio td sky130_fd_sc_hd__buf_2
+vbist_start bist_start_src 0 0
+xbuf_bist_start bist_start_src 0 0 vio vio bist_start sky130_fd_sc_hd__buf_2
 
 * INITIAL STATE
 * Word 0 holds zeros and the rest ones; the output latches start at one, so the read moves them.
-.ic v(xcore.xcol0.xc0_q)=0 v(xcore.xcol0.xc0_qb)={vdd}
-.ic v(xcore.xcol1.xc0_q)=0 v(xcore.xcol1.xc0_qb)={vdd}
-.ic v(xcore.xcol2.xc0_q)=0 v(xcore.xcol2.xc0_qb)={vdd}
-.ic v(xcore.xcol3.xc0_q)=0 v(xcore.xcol3.xc0_qb)={vdd}
-.ic v(xcore.xcol4.xc0_q)=0 v(xcore.xcol4.xc0_qb)={vdd}
-.ic v(xcore.xcol5.xc0_q)=0 v(xcore.xcol5.xc0_qb)={vdd}
-.ic v(xcore.xcol6.xc0_q)=0 v(xcore.xcol6.xc0_qb)={vdd}
-.ic v(xcore.xcol7.xc0_q)=0 v(xcore.xcol7.xc0_qb)={vdd}
-.ic v(xcore.xcol8.xc0_q)=0 v(xcore.xcol8.xc0_qb)={vdd}
-.ic v(xcore.xcol9.xc0_q)=0 v(xcore.xcol9.xc0_qb)={vdd}
-.ic v(xcore.xcol10.xc0_q)=0 v(xcore.xcol10.xc0_qb)={vdd}
-.ic v(xcore.xcol11.xc0_q)=0 v(xcore.xcol11.xc0_qb)={vdd}
-.ic v(xcore.xcol12.xc0_q)=0 v(xcore.xcol12.xc0_qb)={vdd}
-.ic v(xcore.xcol13.xc0_q)=0 v(xcore.xcol13.xc0_qb)={vdd}
-.ic v(xcore.xcol14.xc0_q)=0 v(xcore.xcol14.xc0_qb)={vdd}
-.ic v(xcore.xcol15.xc0_q)=0 v(xcore.xcol15.xc0_qb)={vdd}
-.ic v(xcore.xcol0.xc1_q)={vdd} v(xcore.xcol0.xc1_qb)=0
-.ic v(xcore.xcol1.xc1_q)={vdd} v(xcore.xcol1.xc1_qb)=0
-.ic v(xcore.xcol2.xc1_q)={vdd} v(xcore.xcol2.xc1_qb)=0
-.ic v(xcore.xcol3.xc1_q)={vdd} v(xcore.xcol3.xc1_qb)=0
-.ic v(xcore.xcol4.xc1_q)={vdd} v(xcore.xcol4.xc1_qb)=0
-.ic v(xcore.xcol5.xc1_q)={vdd} v(xcore.xcol5.xc1_qb)=0
-.ic v(xcore.xcol6.xc1_q)={vdd} v(xcore.xcol6.xc1_qb)=0
-.ic v(xcore.xcol7.xc1_q)={vdd} v(xcore.xcol7.xc1_qb)=0
-.ic v(xcore.xcol8.xc1_q)={vdd} v(xcore.xcol8.xc1_qb)=0
-.ic v(xcore.xcol9.xc1_q)={vdd} v(xcore.xcol9.xc1_qb)=0
-.ic v(xcore.xcol10.xc1_q)={vdd} v(xcore.xcol10.xc1_qb)=0
-.ic v(xcore.xcol11.xc1_q)={vdd} v(xcore.xcol11.xc1_qb)=0
-.ic v(xcore.xcol12.xc1_q)={vdd} v(xcore.xcol12.xc1_qb)=0
-.ic v(xcore.xcol13.xc1_q)={vdd} v(xcore.xcol13.xc1_qb)=0
-.ic v(xcore.xcol14.xc1_q)={vdd} v(xcore.xcol14.xc1_qb)=0
-.ic v(xcore.xcol15.xc1_q)={vdd} v(xcore.xcol15.xc1_qb)=0
-.ic v(xcore.xcol0.xc2_q)={vdd} v(xcore.xcol0.xc2_qb)=0
-.ic v(xcore.xcol1.xc2_q)={vdd} v(xcore.xcol1.xc2_qb)=0
-.ic v(xcore.xcol2.xc2_q)={vdd} v(xcore.xcol2.xc2_qb)=0
-.ic v(xcore.xcol3.xc2_q)={vdd} v(xcore.xcol3.xc2_qb)=0
-.ic v(xcore.xcol4.xc2_q)={vdd} v(xcore.xcol4.xc2_qb)=0
-.ic v(xcore.xcol5.xc2_q)={vdd} v(xcore.xcol5.xc2_qb)=0
-.ic v(xcore.xcol6.xc2_q)={vdd} v(xcore.xcol6.xc2_qb)=0
-.ic v(xcore.xcol7.xc2_q)={vdd} v(xcore.xcol7.xc2_qb)=0
-.ic v(xcore.xcol8.xc2_q)={vdd} v(xcore.xcol8.xc2_qb)=0
-.ic v(xcore.xcol9.xc2_q)={vdd} v(xcore.xcol9.xc2_qb)=0
-.ic v(xcore.xcol10.xc2_q)={vdd} v(xcore.xcol10.xc2_qb)=0
-.ic v(xcore.xcol11.xc2_q)={vdd} v(xcore.xcol11.xc2_qb)=0
-.ic v(xcore.xcol12.xc2_q)={vdd} v(xcore.xcol12.xc2_qb)=0
-.ic v(xcore.xcol13.xc2_q)={vdd} v(xcore.xcol13.xc2_qb)=0
-.ic v(xcore.xcol14.xc2_q)={vdd} v(xcore.xcol14.xc2_qb)=0
-.ic v(xcore.xcol15.xc2_q)={vdd} v(xcore.xcol15.xc2_qb)=0
-.ic v(xcore.xcol0.xc3_q)={vdd} v(xcore.xcol0.xc3_qb)=0
-.ic v(xcore.xcol1.xc3_q)={vdd} v(xcore.xcol1.xc3_qb)=0
-.ic v(xcore.xcol2.xc3_q)={vdd} v(xcore.xcol2.xc3_qb)=0
-.ic v(xcore.xcol3.xc3_q)={vdd} v(xcore.xcol3.xc3_qb)=0
-.ic v(xcore.xcol4.xc3_q)={vdd} v(xcore.xcol4.xc3_qb)=0
-.ic v(xcore.xcol5.xc3_q)={vdd} v(xcore.xcol5.xc3_qb)=0
-.ic v(xcore.xcol6.xc3_q)={vdd} v(xcore.xcol6.xc3_qb)=0
-.ic v(xcore.xcol7.xc3_q)={vdd} v(xcore.xcol7.xc3_qb)=0
-.ic v(xcore.xcol8.xc3_q)={vdd} v(xcore.xcol8.xc3_qb)=0
-.ic v(xcore.xcol9.xc3_q)={vdd} v(xcore.xcol9.xc3_qb)=0
-.ic v(xcore.xcol10.xc3_q)={vdd} v(xcore.xcol10.xc3_qb)=0
-.ic v(xcore.xcol11.xc3_q)={vdd} v(xcore.xcol11.xc3_qb)=0
-.ic v(xcore.xcol12.xc3_q)={vdd} v(xcore.xcol12.xc3_qb)=0
-.ic v(xcore.xcol13.xc3_q)={vdd} v(xcore.xcol13.xc3_qb)=0
-.ic v(xcore.xcol14.xc3_q)={vdd} v(xcore.xcol14.xc3_qb)=0
-.ic v(xcore.xcol15.xc3_q)={vdd} v(xcore.xcol15.xc3_qb)=0
-.ic v(xcore.xcol0.xc4_q)={vdd} v(xcore.xcol0.xc4_qb)=0
-.ic v(xcore.xcol1.xc4_q)={vdd} v(xcore.xcol1.xc4_qb)=0
-.ic v(xcore.xcol2.xc4_q)={vdd} v(xcore.xcol2.xc4_qb)=0
-.ic v(xcore.xcol3.xc4_q)={vdd} v(xcore.xcol3.xc4_qb)=0
-.ic v(xcore.xcol4.xc4_q)={vdd} v(xcore.xcol4.xc4_qb)=0
-.ic v(xcore.xcol5.xc4_q)={vdd} v(xcore.xcol5.xc4_qb)=0
-.ic v(xcore.xcol6.xc4_q)={vdd} v(xcore.xcol6.xc4_qb)=0
-.ic v(xcore.xcol7.xc4_q)={vdd} v(xcore.xcol7.xc4_qb)=0
-.ic v(xcore.xcol8.xc4_q)={vdd} v(xcore.xcol8.xc4_qb)=0
-.ic v(xcore.xcol9.xc4_q)={vdd} v(xcore.xcol9.xc4_qb)=0
-.ic v(xcore.xcol10.xc4_q)={vdd} v(xcore.xcol10.xc4_qb)=0
-.ic v(xcore.xcol11.xc4_q)={vdd} v(xcore.xcol11.xc4_qb)=0
-.ic v(xcore.xcol12.xc4_q)={vdd} v(xcore.xcol12.xc4_qb)=0
-.ic v(xcore.xcol13.xc4_q)={vdd} v(xcore.xcol13.xc4_qb)=0
-.ic v(xcore.xcol14.xc4_q)={vdd} v(xcore.xcol14.xc4_qb)=0
-.ic v(xcore.xcol15.xc4_q)={vdd} v(xcore.xcol15.xc4_qb)=0
-.ic v(xcore.xcol0.xc5_q)={vdd} v(xcore.xcol0.xc5_qb)=0
-.ic v(xcore.xcol1.xc5_q)={vdd} v(xcore.xcol1.xc5_qb)=0
-.ic v(xcore.xcol2.xc5_q)={vdd} v(xcore.xcol2.xc5_qb)=0
-.ic v(xcore.xcol3.xc5_q)={vdd} v(xcore.xcol3.xc5_qb)=0
-.ic v(xcore.xcol4.xc5_q)={vdd} v(xcore.xcol4.xc5_qb)=0
-.ic v(xcore.xcol5.xc5_q)={vdd} v(xcore.xcol5.xc5_qb)=0
-.ic v(xcore.xcol6.xc5_q)={vdd} v(xcore.xcol6.xc5_qb)=0
-.ic v(xcore.xcol7.xc5_q)={vdd} v(xcore.xcol7.xc5_qb)=0
-.ic v(xcore.xcol8.xc5_q)={vdd} v(xcore.xcol8.xc5_qb)=0
-.ic v(xcore.xcol9.xc5_q)={vdd} v(xcore.xcol9.xc5_qb)=0
-.ic v(xcore.xcol10.xc5_q)={vdd} v(xcore.xcol10.xc5_qb)=0
-.ic v(xcore.xcol11.xc5_q)={vdd} v(xcore.xcol11.xc5_qb)=0
-.ic v(xcore.xcol12.xc5_q)={vdd} v(xcore.xcol12.xc5_qb)=0
-.ic v(xcore.xcol13.xc5_q)={vdd} v(xcore.xcol13.xc5_qb)=0
-.ic v(xcore.xcol14.xc5_q)={vdd} v(xcore.xcol14.xc5_qb)=0
-.ic v(xcore.xcol15.xc5_q)={vdd} v(xcore.xcol15.xc5_qb)=0
-.ic v(xcore.xcol0.xc6_q)={vdd} v(xcore.xcol0.xc6_qb)=0
-.ic v(xcore.xcol1.xc6_q)={vdd} v(xcore.xcol1.xc6_qb)=0
-.ic v(xcore.xcol2.xc6_q)={vdd} v(xcore.xcol2.xc6_qb)=0
-.ic v(xcore.xcol3.xc6_q)={vdd} v(xcore.xcol3.xc6_qb)=0
-.ic v(xcore.xcol4.xc6_q)={vdd} v(xcore.xcol4.xc6_qb)=0
-.ic v(xcore.xcol5.xc6_q)={vdd} v(xcore.xcol5.xc6_qb)=0
-.ic v(xcore.xcol6.xc6_q)={vdd} v(xcore.xcol6.xc6_qb)=0
-.ic v(xcore.xcol7.xc6_q)={vdd} v(xcore.xcol7.xc6_qb)=0
-.ic v(xcore.xcol8.xc6_q)={vdd} v(xcore.xcol8.xc6_qb)=0
-.ic v(xcore.xcol9.xc6_q)={vdd} v(xcore.xcol9.xc6_qb)=0
-.ic v(xcore.xcol10.xc6_q)={vdd} v(xcore.xcol10.xc6_qb)=0
-.ic v(xcore.xcol11.xc6_q)={vdd} v(xcore.xcol11.xc6_qb)=0
-.ic v(xcore.xcol12.xc6_q)={vdd} v(xcore.xcol12.xc6_qb)=0
-.ic v(xcore.xcol13.xc6_q)={vdd} v(xcore.xcol13.xc6_qb)=0
-.ic v(xcore.xcol14.xc6_q)={vdd} v(xcore.xcol14.xc6_qb)=0
-.ic v(xcore.xcol15.xc6_q)={vdd} v(xcore.xcol15.xc6_qb)=0
-.ic v(xcore.xcol0.xc7_q)={vdd} v(xcore.xcol0.xc7_qb)=0
-.ic v(xcore.xcol1.xc7_q)={vdd} v(xcore.xcol1.xc7_qb)=0
-.ic v(xcore.xcol2.xc7_q)={vdd} v(xcore.xcol2.xc7_qb)=0
-.ic v(xcore.xcol3.xc7_q)={vdd} v(xcore.xcol3.xc7_qb)=0
-.ic v(xcore.xcol4.xc7_q)={vdd} v(xcore.xcol4.xc7_qb)=0
-.ic v(xcore.xcol5.xc7_q)={vdd} v(xcore.xcol5.xc7_qb)=0
-.ic v(xcore.xcol6.xc7_q)={vdd} v(xcore.xcol6.xc7_qb)=0
-.ic v(xcore.xcol7.xc7_q)={vdd} v(xcore.xcol7.xc7_qb)=0
-.ic v(xcore.xcol8.xc7_q)={vdd} v(xcore.xcol8.xc7_qb)=0
-.ic v(xcore.xcol9.xc7_q)={vdd} v(xcore.xcol9.xc7_qb)=0
-.ic v(xcore.xcol10.xc7_q)={vdd} v(xcore.xcol10.xc7_qb)=0
-.ic v(xcore.xcol11.xc7_q)={vdd} v(xcore.xcol11.xc7_qb)=0
-.ic v(xcore.xcol12.xc7_q)={vdd} v(xcore.xcol12.xc7_qb)=0
-.ic v(xcore.xcol13.xc7_q)={vdd} v(xcore.xcol13.xc7_qb)=0
-.ic v(xcore.xcol14.xc7_q)={vdd} v(xcore.xcol14.xc7_qb)=0
-.ic v(xcore.xcol15.xc7_q)={vdd} v(xcore.xcol15.xc7_qb)=0
-.ic v(xcore.xcol0.xc8_q)={vdd} v(xcore.xcol0.xc8_qb)=0
-.ic v(xcore.xcol1.xc8_q)={vdd} v(xcore.xcol1.xc8_qb)=0
-.ic v(xcore.xcol2.xc8_q)={vdd} v(xcore.xcol2.xc8_qb)=0
-.ic v(xcore.xcol3.xc8_q)={vdd} v(xcore.xcol3.xc8_qb)=0
-.ic v(xcore.xcol4.xc8_q)={vdd} v(xcore.xcol4.xc8_qb)=0
-.ic v(xcore.xcol5.xc8_q)={vdd} v(xcore.xcol5.xc8_qb)=0
-.ic v(xcore.xcol6.xc8_q)={vdd} v(xcore.xcol6.xc8_qb)=0
-.ic v(xcore.xcol7.xc8_q)={vdd} v(xcore.xcol7.xc8_qb)=0
-.ic v(xcore.xcol8.xc8_q)={vdd} v(xcore.xcol8.xc8_qb)=0
-.ic v(xcore.xcol9.xc8_q)={vdd} v(xcore.xcol9.xc8_qb)=0
-.ic v(xcore.xcol10.xc8_q)={vdd} v(xcore.xcol10.xc8_qb)=0
-.ic v(xcore.xcol11.xc8_q)={vdd} v(xcore.xcol11.xc8_qb)=0
-.ic v(xcore.xcol12.xc8_q)={vdd} v(xcore.xcol12.xc8_qb)=0
-.ic v(xcore.xcol13.xc8_q)={vdd} v(xcore.xcol13.xc8_qb)=0
-.ic v(xcore.xcol14.xc8_q)={vdd} v(xcore.xcol14.xc8_qb)=0
-.ic v(xcore.xcol15.xc8_q)={vdd} v(xcore.xcol15.xc8_qb)=0
-.ic v(xcore.xcol0.xc9_q)={vdd} v(xcore.xcol0.xc9_qb)=0
-.ic v(xcore.xcol1.xc9_q)={vdd} v(xcore.xcol1.xc9_qb)=0
-.ic v(xcore.xcol2.xc9_q)={vdd} v(xcore.xcol2.xc9_qb)=0
-.ic v(xcore.xcol3.xc9_q)={vdd} v(xcore.xcol3.xc9_qb)=0
-.ic v(xcore.xcol4.xc9_q)={vdd} v(xcore.xcol4.xc9_qb)=0
-.ic v(xcore.xcol5.xc9_q)={vdd} v(xcore.xcol5.xc9_qb)=0
-.ic v(xcore.xcol6.xc9_q)={vdd} v(xcore.xcol6.xc9_qb)=0
-.ic v(xcore.xcol7.xc9_q)={vdd} v(xcore.xcol7.xc9_qb)=0
-.ic v(xcore.xcol8.xc9_q)={vdd} v(xcore.xcol8.xc9_qb)=0
-.ic v(xcore.xcol9.xc9_q)={vdd} v(xcore.xcol9.xc9_qb)=0
-.ic v(xcore.xcol10.xc9_q)={vdd} v(xcore.xcol10.xc9_qb)=0
-.ic v(xcore.xcol11.xc9_q)={vdd} v(xcore.xcol11.xc9_qb)=0
-.ic v(xcore.xcol12.xc9_q)={vdd} v(xcore.xcol12.xc9_qb)=0
-.ic v(xcore.xcol13.xc9_q)={vdd} v(xcore.xcol13.xc9_qb)=0
-.ic v(xcore.xcol14.xc9_q)={vdd} v(xcore.xcol14.xc9_qb)=0
-.ic v(xcore.xcol15.xc9_q)={vdd} v(xcore.xcol15.xc9_qb)=0
-.ic v(xcore.xcol0.xc10_q)={vdd} v(xcore.xcol0.xc10_qb)=0
-.ic v(xcore.xcol1.xc10_q)={vdd} v(xcore.xcol1.xc10_qb)=0
-.ic v(xcore.xcol2.xc10_q)={vdd} v(xcore.xcol2.xc10_qb)=0
-.ic v(xcore.xcol3.xc10_q)={vdd} v(xcore.xcol3.xc10_qb)=0
-.ic v(xcore.xcol4.xc10_q)={vdd} v(xcore.xcol4.xc10_qb)=0
-.ic v(xcore.xcol5.xc10_q)={vdd} v(xcore.xcol5.xc10_qb)=0
-.ic v(xcore.xcol6.xc10_q)={vdd} v(xcore.xcol6.xc10_qb)=0
-.ic v(xcore.xcol7.xc10_q)={vdd} v(xcore.xcol7.xc10_qb)=0
-.ic v(xcore.xcol8.xc10_q)={vdd} v(xcore.xcol8.xc10_qb)=0
-.ic v(xcore.xcol9.xc10_q)={vdd} v(xcore.xcol9.xc10_qb)=0
-.ic v(xcore.xcol10.xc10_q)={vdd} v(xcore.xcol10.xc10_qb)=0
-.ic v(xcore.xcol11.xc10_q)={vdd} v(xcore.xcol11.xc10_qb)=0
-.ic v(xcore.xcol12.xc10_q)={vdd} v(xcore.xcol12.xc10_qb)=0
-.ic v(xcore.xcol13.xc10_q)={vdd} v(xcore.xcol13.xc10_qb)=0
-.ic v(xcore.xcol14.xc10_q)={vdd} v(xcore.xcol14.xc10_qb)=0
-.ic v(xcore.xcol15.xc10_q)={vdd} v(xcore.xcol15.xc10_qb)=0
-.ic v(xcore.xcol0.xc11_q)={vdd} v(xcore.xcol0.xc11_qb)=0
-.ic v(xcore.xcol1.xc11_q)={vdd} v(xcore.xcol1.xc11_qb)=0
-.ic v(xcore.xcol2.xc11_q)={vdd} v(xcore.xcol2.xc11_qb)=0
-.ic v(xcore.xcol3.xc11_q)={vdd} v(xcore.xcol3.xc11_qb)=0
-.ic v(xcore.xcol4.xc11_q)={vdd} v(xcore.xcol4.xc11_qb)=0
-.ic v(xcore.xcol5.xc11_q)={vdd} v(xcore.xcol5.xc11_qb)=0
-.ic v(xcore.xcol6.xc11_q)={vdd} v(xcore.xcol6.xc11_qb)=0
-.ic v(xcore.xcol7.xc11_q)={vdd} v(xcore.xcol7.xc11_qb)=0
-.ic v(xcore.xcol8.xc11_q)={vdd} v(xcore.xcol8.xc11_qb)=0
-.ic v(xcore.xcol9.xc11_q)={vdd} v(xcore.xcol9.xc11_qb)=0
-.ic v(xcore.xcol10.xc11_q)={vdd} v(xcore.xcol10.xc11_qb)=0
-.ic v(xcore.xcol11.xc11_q)={vdd} v(xcore.xcol11.xc11_qb)=0
-.ic v(xcore.xcol12.xc11_q)={vdd} v(xcore.xcol12.xc11_qb)=0
-.ic v(xcore.xcol13.xc11_q)={vdd} v(xcore.xcol13.xc11_qb)=0
-.ic v(xcore.xcol14.xc11_q)={vdd} v(xcore.xcol14.xc11_qb)=0
-.ic v(xcore.xcol15.xc11_q)={vdd} v(xcore.xcol15.xc11_qb)=0
-.ic v(xcore.xcol0.xc12_q)={vdd} v(xcore.xcol0.xc12_qb)=0
-.ic v(xcore.xcol1.xc12_q)={vdd} v(xcore.xcol1.xc12_qb)=0
-.ic v(xcore.xcol2.xc12_q)={vdd} v(xcore.xcol2.xc12_qb)=0
-.ic v(xcore.xcol3.xc12_q)={vdd} v(xcore.xcol3.xc12_qb)=0
-.ic v(xcore.xcol4.xc12_q)={vdd} v(xcore.xcol4.xc12_qb)=0
-.ic v(xcore.xcol5.xc12_q)={vdd} v(xcore.xcol5.xc12_qb)=0
-.ic v(xcore.xcol6.xc12_q)={vdd} v(xcore.xcol6.xc12_qb)=0
-.ic v(xcore.xcol7.xc12_q)={vdd} v(xcore.xcol7.xc12_qb)=0
-.ic v(xcore.xcol8.xc12_q)={vdd} v(xcore.xcol8.xc12_qb)=0
-.ic v(xcore.xcol9.xc12_q)={vdd} v(xcore.xcol9.xc12_qb)=0
-.ic v(xcore.xcol10.xc12_q)={vdd} v(xcore.xcol10.xc12_qb)=0
-.ic v(xcore.xcol11.xc12_q)={vdd} v(xcore.xcol11.xc12_qb)=0
-.ic v(xcore.xcol12.xc12_q)={vdd} v(xcore.xcol12.xc12_qb)=0
-.ic v(xcore.xcol13.xc12_q)={vdd} v(xcore.xcol13.xc12_qb)=0
-.ic v(xcore.xcol14.xc12_q)={vdd} v(xcore.xcol14.xc12_qb)=0
-.ic v(xcore.xcol15.xc12_q)={vdd} v(xcore.xcol15.xc12_qb)=0
-.ic v(xcore.xcol0.xc13_q)={vdd} v(xcore.xcol0.xc13_qb)=0
-.ic v(xcore.xcol1.xc13_q)={vdd} v(xcore.xcol1.xc13_qb)=0
-.ic v(xcore.xcol2.xc13_q)={vdd} v(xcore.xcol2.xc13_qb)=0
-.ic v(xcore.xcol3.xc13_q)={vdd} v(xcore.xcol3.xc13_qb)=0
-.ic v(xcore.xcol4.xc13_q)={vdd} v(xcore.xcol4.xc13_qb)=0
-.ic v(xcore.xcol5.xc13_q)={vdd} v(xcore.xcol5.xc13_qb)=0
-.ic v(xcore.xcol6.xc13_q)={vdd} v(xcore.xcol6.xc13_qb)=0
-.ic v(xcore.xcol7.xc13_q)={vdd} v(xcore.xcol7.xc13_qb)=0
-.ic v(xcore.xcol8.xc13_q)={vdd} v(xcore.xcol8.xc13_qb)=0
-.ic v(xcore.xcol9.xc13_q)={vdd} v(xcore.xcol9.xc13_qb)=0
-.ic v(xcore.xcol10.xc13_q)={vdd} v(xcore.xcol10.xc13_qb)=0
-.ic v(xcore.xcol11.xc13_q)={vdd} v(xcore.xcol11.xc13_qb)=0
-.ic v(xcore.xcol12.xc13_q)={vdd} v(xcore.xcol12.xc13_qb)=0
-.ic v(xcore.xcol13.xc13_q)={vdd} v(xcore.xcol13.xc13_qb)=0
-.ic v(xcore.xcol14.xc13_q)={vdd} v(xcore.xcol14.xc13_qb)=0
-.ic v(xcore.xcol15.xc13_q)={vdd} v(xcore.xcol15.xc13_qb)=0
-.ic v(xcore.xcol0.xc14_q)={vdd} v(xcore.xcol0.xc14_qb)=0
-.ic v(xcore.xcol1.xc14_q)={vdd} v(xcore.xcol1.xc14_qb)=0
-.ic v(xcore.xcol2.xc14_q)={vdd} v(xcore.xcol2.xc14_qb)=0
-.ic v(xcore.xcol3.xc14_q)={vdd} v(xcore.xcol3.xc14_qb)=0
-.ic v(xcore.xcol4.xc14_q)={vdd} v(xcore.xcol4.xc14_qb)=0
-.ic v(xcore.xcol5.xc14_q)={vdd} v(xcore.xcol5.xc14_qb)=0
-.ic v(xcore.xcol6.xc14_q)={vdd} v(xcore.xcol6.xc14_qb)=0
-.ic v(xcore.xcol7.xc14_q)={vdd} v(xcore.xcol7.xc14_qb)=0
-.ic v(xcore.xcol8.xc14_q)={vdd} v(xcore.xcol8.xc14_qb)=0
-.ic v(xcore.xcol9.xc14_q)={vdd} v(xcore.xcol9.xc14_qb)=0
-.ic v(xcore.xcol10.xc14_q)={vdd} v(xcore.xcol10.xc14_qb)=0
-.ic v(xcore.xcol11.xc14_q)={vdd} v(xcore.xcol11.xc14_qb)=0
-.ic v(xcore.xcol12.xc14_q)={vdd} v(xcore.xcol12.xc14_qb)=0
-.ic v(xcore.xcol13.xc14_q)={vdd} v(xcore.xcol13.xc14_qb)=0
-.ic v(xcore.xcol14.xc14_q)={vdd} v(xcore.xcol14.xc14_qb)=0
-.ic v(xcore.xcol15.xc14_q)={vdd} v(xcore.xcol15.xc14_qb)=0
-.ic v(xcore.xcol0.xc15_q)={vdd} v(xcore.xcol0.xc15_qb)=0
-.ic v(xcore.xcol1.xc15_q)={vdd} v(xcore.xcol1.xc15_qb)=0
-.ic v(xcore.xcol2.xc15_q)={vdd} v(xcore.xcol2.xc15_qb)=0
-.ic v(xcore.xcol3.xc15_q)={vdd} v(xcore.xcol3.xc15_qb)=0
-.ic v(xcore.xcol4.xc15_q)={vdd} v(xcore.xcol4.xc15_qb)=0
-.ic v(xcore.xcol5.xc15_q)={vdd} v(xcore.xcol5.xc15_qb)=0
-.ic v(xcore.xcol6.xc15_q)={vdd} v(xcore.xcol6.xc15_qb)=0
-.ic v(xcore.xcol7.xc15_q)={vdd} v(xcore.xcol7.xc15_qb)=0
-.ic v(xcore.xcol8.xc15_q)={vdd} v(xcore.xcol8.xc15_qb)=0
-.ic v(xcore.xcol9.xc15_q)={vdd} v(xcore.xcol9.xc15_qb)=0
-.ic v(xcore.xcol10.xc15_q)={vdd} v(xcore.xcol10.xc15_qb)=0
-.ic v(xcore.xcol11.xc15_q)={vdd} v(xcore.xcol11.xc15_qb)=0
-.ic v(xcore.xcol12.xc15_q)={vdd} v(xcore.xcol12.xc15_qb)=0
-.ic v(xcore.xcol13.xc15_q)={vdd} v(xcore.xcol13.xc15_qb)=0
-.ic v(xcore.xcol14.xc15_q)={vdd} v(xcore.xcol14.xc15_qb)=0
-.ic v(xcore.xcol15.xc15_q)={vdd} v(xcore.xcol15.xc15_qb)=0
-.ic v(xcore.xcol0.xsa_qi)={vdd} v(xcore.xcol0.xsa_qn)=0
-.ic v(xcore.xcol1.xsa_qi)={vdd} v(xcore.xcol1.xsa_qn)=0
-.ic v(xcore.xcol2.xsa_qi)={vdd} v(xcore.xcol2.xsa_qn)=0
-.ic v(xcore.xcol3.xsa_qi)={vdd} v(xcore.xcol3.xsa_qn)=0
-.ic v(xcore.xcol4.xsa_qi)={vdd} v(xcore.xcol4.xsa_qn)=0
-.ic v(xcore.xcol5.xsa_qi)={vdd} v(xcore.xcol5.xsa_qn)=0
-.ic v(xcore.xcol6.xsa_qi)={vdd} v(xcore.xcol6.xsa_qn)=0
-.ic v(xcore.xcol7.xsa_qi)={vdd} v(xcore.xcol7.xsa_qn)=0
-.ic v(xcore.xcol8.xsa_qi)={vdd} v(xcore.xcol8.xsa_qn)=0
-.ic v(xcore.xcol9.xsa_qi)={vdd} v(xcore.xcol9.xsa_qn)=0
-.ic v(xcore.xcol10.xsa_qi)={vdd} v(xcore.xcol10.xsa_qn)=0
-.ic v(xcore.xcol11.xsa_qi)={vdd} v(xcore.xcol11.xsa_qn)=0
-.ic v(xcore.xcol12.xsa_qi)={vdd} v(xcore.xcol12.xsa_qn)=0
-.ic v(xcore.xcol13.xsa_qi)={vdd} v(xcore.xcol13.xsa_qn)=0
-.ic v(xcore.xcol14.xsa_qi)={vdd} v(xcore.xcol14.xsa_qn)=0
-.ic v(xcore.xcol15.xsa_qi)={vdd} v(xcore.xcol15.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol0.xc0_q)=0 v(xdarsa.xcore.xcol0.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol1.xc0_q)=0 v(xdarsa.xcore.xcol1.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol2.xc0_q)=0 v(xdarsa.xcore.xcol2.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol3.xc0_q)=0 v(xdarsa.xcore.xcol3.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol4.xc0_q)=0 v(xdarsa.xcore.xcol4.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol5.xc0_q)=0 v(xdarsa.xcore.xcol5.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol6.xc0_q)=0 v(xdarsa.xcore.xcol6.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol7.xc0_q)=0 v(xdarsa.xcore.xcol7.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol8.xc0_q)=0 v(xdarsa.xcore.xcol8.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol9.xc0_q)=0 v(xdarsa.xcore.xcol9.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol10.xc0_q)=0 v(xdarsa.xcore.xcol10.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol11.xc0_q)=0 v(xdarsa.xcore.xcol11.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol12.xc0_q)=0 v(xdarsa.xcore.xcol12.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol13.xc0_q)=0 v(xdarsa.xcore.xcol13.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol14.xc0_q)=0 v(xdarsa.xcore.xcol14.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol15.xc0_q)=0 v(xdarsa.xcore.xcol15.xc0_qb)={vdd}
+.ic v(xdarsa.xcore.xcol0.xc1_q)={vdd} v(xdarsa.xcore.xcol0.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc1_q)={vdd} v(xdarsa.xcore.xcol1.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc1_q)={vdd} v(xdarsa.xcore.xcol2.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc1_q)={vdd} v(xdarsa.xcore.xcol3.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc1_q)={vdd} v(xdarsa.xcore.xcol4.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc1_q)={vdd} v(xdarsa.xcore.xcol5.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc1_q)={vdd} v(xdarsa.xcore.xcol6.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc1_q)={vdd} v(xdarsa.xcore.xcol7.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc1_q)={vdd} v(xdarsa.xcore.xcol8.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc1_q)={vdd} v(xdarsa.xcore.xcol9.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc1_q)={vdd} v(xdarsa.xcore.xcol10.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc1_q)={vdd} v(xdarsa.xcore.xcol11.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc1_q)={vdd} v(xdarsa.xcore.xcol12.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc1_q)={vdd} v(xdarsa.xcore.xcol13.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc1_q)={vdd} v(xdarsa.xcore.xcol14.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc1_q)={vdd} v(xdarsa.xcore.xcol15.xc1_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc2_q)={vdd} v(xdarsa.xcore.xcol0.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc2_q)={vdd} v(xdarsa.xcore.xcol1.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc2_q)={vdd} v(xdarsa.xcore.xcol2.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc2_q)={vdd} v(xdarsa.xcore.xcol3.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc2_q)={vdd} v(xdarsa.xcore.xcol4.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc2_q)={vdd} v(xdarsa.xcore.xcol5.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc2_q)={vdd} v(xdarsa.xcore.xcol6.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc2_q)={vdd} v(xdarsa.xcore.xcol7.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc2_q)={vdd} v(xdarsa.xcore.xcol8.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc2_q)={vdd} v(xdarsa.xcore.xcol9.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc2_q)={vdd} v(xdarsa.xcore.xcol10.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc2_q)={vdd} v(xdarsa.xcore.xcol11.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc2_q)={vdd} v(xdarsa.xcore.xcol12.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc2_q)={vdd} v(xdarsa.xcore.xcol13.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc2_q)={vdd} v(xdarsa.xcore.xcol14.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc2_q)={vdd} v(xdarsa.xcore.xcol15.xc2_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc3_q)={vdd} v(xdarsa.xcore.xcol0.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc3_q)={vdd} v(xdarsa.xcore.xcol1.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc3_q)={vdd} v(xdarsa.xcore.xcol2.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc3_q)={vdd} v(xdarsa.xcore.xcol3.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc3_q)={vdd} v(xdarsa.xcore.xcol4.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc3_q)={vdd} v(xdarsa.xcore.xcol5.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc3_q)={vdd} v(xdarsa.xcore.xcol6.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc3_q)={vdd} v(xdarsa.xcore.xcol7.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc3_q)={vdd} v(xdarsa.xcore.xcol8.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc3_q)={vdd} v(xdarsa.xcore.xcol9.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc3_q)={vdd} v(xdarsa.xcore.xcol10.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc3_q)={vdd} v(xdarsa.xcore.xcol11.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc3_q)={vdd} v(xdarsa.xcore.xcol12.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc3_q)={vdd} v(xdarsa.xcore.xcol13.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc3_q)={vdd} v(xdarsa.xcore.xcol14.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc3_q)={vdd} v(xdarsa.xcore.xcol15.xc3_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc4_q)={vdd} v(xdarsa.xcore.xcol0.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc4_q)={vdd} v(xdarsa.xcore.xcol1.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc4_q)={vdd} v(xdarsa.xcore.xcol2.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc4_q)={vdd} v(xdarsa.xcore.xcol3.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc4_q)={vdd} v(xdarsa.xcore.xcol4.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc4_q)={vdd} v(xdarsa.xcore.xcol5.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc4_q)={vdd} v(xdarsa.xcore.xcol6.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc4_q)={vdd} v(xdarsa.xcore.xcol7.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc4_q)={vdd} v(xdarsa.xcore.xcol8.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc4_q)={vdd} v(xdarsa.xcore.xcol9.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc4_q)={vdd} v(xdarsa.xcore.xcol10.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc4_q)={vdd} v(xdarsa.xcore.xcol11.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc4_q)={vdd} v(xdarsa.xcore.xcol12.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc4_q)={vdd} v(xdarsa.xcore.xcol13.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc4_q)={vdd} v(xdarsa.xcore.xcol14.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc4_q)={vdd} v(xdarsa.xcore.xcol15.xc4_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc5_q)={vdd} v(xdarsa.xcore.xcol0.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc5_q)={vdd} v(xdarsa.xcore.xcol1.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc5_q)={vdd} v(xdarsa.xcore.xcol2.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc5_q)={vdd} v(xdarsa.xcore.xcol3.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc5_q)={vdd} v(xdarsa.xcore.xcol4.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc5_q)={vdd} v(xdarsa.xcore.xcol5.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc5_q)={vdd} v(xdarsa.xcore.xcol6.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc5_q)={vdd} v(xdarsa.xcore.xcol7.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc5_q)={vdd} v(xdarsa.xcore.xcol8.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc5_q)={vdd} v(xdarsa.xcore.xcol9.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc5_q)={vdd} v(xdarsa.xcore.xcol10.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc5_q)={vdd} v(xdarsa.xcore.xcol11.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc5_q)={vdd} v(xdarsa.xcore.xcol12.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc5_q)={vdd} v(xdarsa.xcore.xcol13.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc5_q)={vdd} v(xdarsa.xcore.xcol14.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc5_q)={vdd} v(xdarsa.xcore.xcol15.xc5_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc6_q)={vdd} v(xdarsa.xcore.xcol0.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc6_q)={vdd} v(xdarsa.xcore.xcol1.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc6_q)={vdd} v(xdarsa.xcore.xcol2.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc6_q)={vdd} v(xdarsa.xcore.xcol3.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc6_q)={vdd} v(xdarsa.xcore.xcol4.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc6_q)={vdd} v(xdarsa.xcore.xcol5.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc6_q)={vdd} v(xdarsa.xcore.xcol6.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc6_q)={vdd} v(xdarsa.xcore.xcol7.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc6_q)={vdd} v(xdarsa.xcore.xcol8.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc6_q)={vdd} v(xdarsa.xcore.xcol9.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc6_q)={vdd} v(xdarsa.xcore.xcol10.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc6_q)={vdd} v(xdarsa.xcore.xcol11.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc6_q)={vdd} v(xdarsa.xcore.xcol12.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc6_q)={vdd} v(xdarsa.xcore.xcol13.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc6_q)={vdd} v(xdarsa.xcore.xcol14.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc6_q)={vdd} v(xdarsa.xcore.xcol15.xc6_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc7_q)={vdd} v(xdarsa.xcore.xcol0.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc7_q)={vdd} v(xdarsa.xcore.xcol1.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc7_q)={vdd} v(xdarsa.xcore.xcol2.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc7_q)={vdd} v(xdarsa.xcore.xcol3.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc7_q)={vdd} v(xdarsa.xcore.xcol4.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc7_q)={vdd} v(xdarsa.xcore.xcol5.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc7_q)={vdd} v(xdarsa.xcore.xcol6.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc7_q)={vdd} v(xdarsa.xcore.xcol7.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc7_q)={vdd} v(xdarsa.xcore.xcol8.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc7_q)={vdd} v(xdarsa.xcore.xcol9.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc7_q)={vdd} v(xdarsa.xcore.xcol10.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc7_q)={vdd} v(xdarsa.xcore.xcol11.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc7_q)={vdd} v(xdarsa.xcore.xcol12.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc7_q)={vdd} v(xdarsa.xcore.xcol13.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc7_q)={vdd} v(xdarsa.xcore.xcol14.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc7_q)={vdd} v(xdarsa.xcore.xcol15.xc7_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc8_q)={vdd} v(xdarsa.xcore.xcol0.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc8_q)={vdd} v(xdarsa.xcore.xcol1.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc8_q)={vdd} v(xdarsa.xcore.xcol2.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc8_q)={vdd} v(xdarsa.xcore.xcol3.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc8_q)={vdd} v(xdarsa.xcore.xcol4.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc8_q)={vdd} v(xdarsa.xcore.xcol5.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc8_q)={vdd} v(xdarsa.xcore.xcol6.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc8_q)={vdd} v(xdarsa.xcore.xcol7.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc8_q)={vdd} v(xdarsa.xcore.xcol8.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc8_q)={vdd} v(xdarsa.xcore.xcol9.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc8_q)={vdd} v(xdarsa.xcore.xcol10.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc8_q)={vdd} v(xdarsa.xcore.xcol11.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc8_q)={vdd} v(xdarsa.xcore.xcol12.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc8_q)={vdd} v(xdarsa.xcore.xcol13.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc8_q)={vdd} v(xdarsa.xcore.xcol14.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc8_q)={vdd} v(xdarsa.xcore.xcol15.xc8_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc9_q)={vdd} v(xdarsa.xcore.xcol0.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc9_q)={vdd} v(xdarsa.xcore.xcol1.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc9_q)={vdd} v(xdarsa.xcore.xcol2.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc9_q)={vdd} v(xdarsa.xcore.xcol3.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc9_q)={vdd} v(xdarsa.xcore.xcol4.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc9_q)={vdd} v(xdarsa.xcore.xcol5.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc9_q)={vdd} v(xdarsa.xcore.xcol6.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc9_q)={vdd} v(xdarsa.xcore.xcol7.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc9_q)={vdd} v(xdarsa.xcore.xcol8.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc9_q)={vdd} v(xdarsa.xcore.xcol9.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc9_q)={vdd} v(xdarsa.xcore.xcol10.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc9_q)={vdd} v(xdarsa.xcore.xcol11.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc9_q)={vdd} v(xdarsa.xcore.xcol12.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc9_q)={vdd} v(xdarsa.xcore.xcol13.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc9_q)={vdd} v(xdarsa.xcore.xcol14.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc9_q)={vdd} v(xdarsa.xcore.xcol15.xc9_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc10_q)={vdd} v(xdarsa.xcore.xcol0.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc10_q)={vdd} v(xdarsa.xcore.xcol1.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc10_q)={vdd} v(xdarsa.xcore.xcol2.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc10_q)={vdd} v(xdarsa.xcore.xcol3.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc10_q)={vdd} v(xdarsa.xcore.xcol4.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc10_q)={vdd} v(xdarsa.xcore.xcol5.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc10_q)={vdd} v(xdarsa.xcore.xcol6.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc10_q)={vdd} v(xdarsa.xcore.xcol7.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc10_q)={vdd} v(xdarsa.xcore.xcol8.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc10_q)={vdd} v(xdarsa.xcore.xcol9.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc10_q)={vdd} v(xdarsa.xcore.xcol10.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc10_q)={vdd} v(xdarsa.xcore.xcol11.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc10_q)={vdd} v(xdarsa.xcore.xcol12.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc10_q)={vdd} v(xdarsa.xcore.xcol13.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc10_q)={vdd} v(xdarsa.xcore.xcol14.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc10_q)={vdd} v(xdarsa.xcore.xcol15.xc10_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc11_q)={vdd} v(xdarsa.xcore.xcol0.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc11_q)={vdd} v(xdarsa.xcore.xcol1.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc11_q)={vdd} v(xdarsa.xcore.xcol2.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc11_q)={vdd} v(xdarsa.xcore.xcol3.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc11_q)={vdd} v(xdarsa.xcore.xcol4.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc11_q)={vdd} v(xdarsa.xcore.xcol5.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc11_q)={vdd} v(xdarsa.xcore.xcol6.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc11_q)={vdd} v(xdarsa.xcore.xcol7.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc11_q)={vdd} v(xdarsa.xcore.xcol8.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc11_q)={vdd} v(xdarsa.xcore.xcol9.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc11_q)={vdd} v(xdarsa.xcore.xcol10.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc11_q)={vdd} v(xdarsa.xcore.xcol11.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc11_q)={vdd} v(xdarsa.xcore.xcol12.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc11_q)={vdd} v(xdarsa.xcore.xcol13.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc11_q)={vdd} v(xdarsa.xcore.xcol14.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc11_q)={vdd} v(xdarsa.xcore.xcol15.xc11_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc12_q)={vdd} v(xdarsa.xcore.xcol0.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc12_q)={vdd} v(xdarsa.xcore.xcol1.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc12_q)={vdd} v(xdarsa.xcore.xcol2.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc12_q)={vdd} v(xdarsa.xcore.xcol3.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc12_q)={vdd} v(xdarsa.xcore.xcol4.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc12_q)={vdd} v(xdarsa.xcore.xcol5.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc12_q)={vdd} v(xdarsa.xcore.xcol6.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc12_q)={vdd} v(xdarsa.xcore.xcol7.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc12_q)={vdd} v(xdarsa.xcore.xcol8.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc12_q)={vdd} v(xdarsa.xcore.xcol9.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc12_q)={vdd} v(xdarsa.xcore.xcol10.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc12_q)={vdd} v(xdarsa.xcore.xcol11.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc12_q)={vdd} v(xdarsa.xcore.xcol12.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc12_q)={vdd} v(xdarsa.xcore.xcol13.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc12_q)={vdd} v(xdarsa.xcore.xcol14.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc12_q)={vdd} v(xdarsa.xcore.xcol15.xc12_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc13_q)={vdd} v(xdarsa.xcore.xcol0.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc13_q)={vdd} v(xdarsa.xcore.xcol1.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc13_q)={vdd} v(xdarsa.xcore.xcol2.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc13_q)={vdd} v(xdarsa.xcore.xcol3.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc13_q)={vdd} v(xdarsa.xcore.xcol4.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc13_q)={vdd} v(xdarsa.xcore.xcol5.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc13_q)={vdd} v(xdarsa.xcore.xcol6.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc13_q)={vdd} v(xdarsa.xcore.xcol7.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc13_q)={vdd} v(xdarsa.xcore.xcol8.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc13_q)={vdd} v(xdarsa.xcore.xcol9.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc13_q)={vdd} v(xdarsa.xcore.xcol10.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc13_q)={vdd} v(xdarsa.xcore.xcol11.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc13_q)={vdd} v(xdarsa.xcore.xcol12.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc13_q)={vdd} v(xdarsa.xcore.xcol13.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc13_q)={vdd} v(xdarsa.xcore.xcol14.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc13_q)={vdd} v(xdarsa.xcore.xcol15.xc13_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc14_q)={vdd} v(xdarsa.xcore.xcol0.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc14_q)={vdd} v(xdarsa.xcore.xcol1.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc14_q)={vdd} v(xdarsa.xcore.xcol2.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc14_q)={vdd} v(xdarsa.xcore.xcol3.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc14_q)={vdd} v(xdarsa.xcore.xcol4.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc14_q)={vdd} v(xdarsa.xcore.xcol5.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc14_q)={vdd} v(xdarsa.xcore.xcol6.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc14_q)={vdd} v(xdarsa.xcore.xcol7.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc14_q)={vdd} v(xdarsa.xcore.xcol8.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc14_q)={vdd} v(xdarsa.xcore.xcol9.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc14_q)={vdd} v(xdarsa.xcore.xcol10.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc14_q)={vdd} v(xdarsa.xcore.xcol11.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc14_q)={vdd} v(xdarsa.xcore.xcol12.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc14_q)={vdd} v(xdarsa.xcore.xcol13.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc14_q)={vdd} v(xdarsa.xcore.xcol14.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc14_q)={vdd} v(xdarsa.xcore.xcol15.xc14_qb)=0
+.ic v(xdarsa.xcore.xcol0.xc15_q)={vdd} v(xdarsa.xcore.xcol0.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol1.xc15_q)={vdd} v(xdarsa.xcore.xcol1.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol2.xc15_q)={vdd} v(xdarsa.xcore.xcol2.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol3.xc15_q)={vdd} v(xdarsa.xcore.xcol3.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol4.xc15_q)={vdd} v(xdarsa.xcore.xcol4.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol5.xc15_q)={vdd} v(xdarsa.xcore.xcol5.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol6.xc15_q)={vdd} v(xdarsa.xcore.xcol6.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol7.xc15_q)={vdd} v(xdarsa.xcore.xcol7.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol8.xc15_q)={vdd} v(xdarsa.xcore.xcol8.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol9.xc15_q)={vdd} v(xdarsa.xcore.xcol9.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol10.xc15_q)={vdd} v(xdarsa.xcore.xcol10.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol11.xc15_q)={vdd} v(xdarsa.xcore.xcol11.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol12.xc15_q)={vdd} v(xdarsa.xcore.xcol12.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol13.xc15_q)={vdd} v(xdarsa.xcore.xcol13.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol14.xc15_q)={vdd} v(xdarsa.xcore.xcol14.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol15.xc15_q)={vdd} v(xdarsa.xcore.xcol15.xc15_qb)=0
+.ic v(xdarsa.xcore.xcol0.xsa_qi)={vdd} v(xdarsa.xcore.xcol0.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol1.xsa_qi)={vdd} v(xdarsa.xcore.xcol1.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol2.xsa_qi)={vdd} v(xdarsa.xcore.xcol2.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol3.xsa_qi)={vdd} v(xdarsa.xcore.xcol3.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol4.xsa_qi)={vdd} v(xdarsa.xcore.xcol4.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol5.xsa_qi)={vdd} v(xdarsa.xcore.xcol5.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol6.xsa_qi)={vdd} v(xdarsa.xcore.xcol6.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol7.xsa_qi)={vdd} v(xdarsa.xcore.xcol7.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol8.xsa_qi)={vdd} v(xdarsa.xcore.xcol8.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol9.xsa_qi)={vdd} v(xdarsa.xcore.xcol9.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol10.xsa_qi)={vdd} v(xdarsa.xcore.xcol10.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol11.xsa_qi)={vdd} v(xdarsa.xcore.xcol11.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol12.xsa_qi)={vdd} v(xdarsa.xcore.xcol12.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol13.xsa_qi)={vdd} v(xdarsa.xcore.xcol13.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol14.xsa_qi)={vdd} v(xdarsa.xcore.xcol14.xsa_qn)=0
+.ic v(xdarsa.xcore.xcol15.xsa_qi)={vdd} v(xdarsa.xcore.xcol15.xsa_qn)=0
 
 * ANALYSIS
 * The average is taken 50 ns after the last access, once every node has settled.

@@ -127,3 +127,28 @@ sf_hot   23.48  87.21  20.40  22.78  297.6  288.1  -6.5   -251.1
 The step and the ratio agree within 3.2% at every corner. The bitline ends shallower than the node's step by its start level and by the lag behind the driver's stack, which is why the level itself is not held to the ratio. The extracted BL is 20.4 to 21.3 fF against the 22 to 29 fF that the plan estimated for BL and the NBL node together, and the NBL node's own Cn is another 23 to 25 fF, mostly the footer's and the data devices' junctions.
 
 The retimed kick tap left the ``kick_delay`` row at 0.468 ns, worst of 200 seeds at sf_hot and 1.5 V, 32 ps inside its 0.5 ns bound, and ``macro`` reads the delay 66 ps longer than the slice at ss_cold. Both are within their bounds today, but the kick tap has little room left.
+
+Force refused on a word of the model's array
+--------------------------------------------
+
+The first timed model kept its array as ``logic [15:0] mem [0:15]``, and Icarus 13 refused a testbench's ``force`` on one bit of one word of it ("cannot %force/vec4 to the word of a variable array"), so no March C- fault could be injected. The array is now packed, ``logic [0:15][15:0] mem``, and ``force``, ``release`` and plain hierarchical assignment on ``mem[word][bit]`` all work from the ``bist`` testbench.
+
+Hold check caught a race in the testbench
+-----------------------------------------
+
+The model's behavioural setup and hold check made the first fault-injection code of the ``bist`` testbench give unknown results, because that code raced the clock edge. The race was in the testbench, not in the controller or the model, and was fixed there. The controller's test port reaches the model through a 0.3 ns transport delay that stands for the controller's clock-to-Q, and the flow times the real path against the 0.1 ns hold (``set_output_delay -min -0.1``).
+
+Initial conditions slowed the model's core read
+-----------------------------------------------
+
+The model bench's read of the whole core first set all 256 cells and the output latches with ``.ic``, and its operating point took most of a 94 s run at tt. Each ``.ic`` node cost about 0.1 s. Only the word that is read and the output latches are set now, the other cells settle to one side in the operating point, and the run takes 28 s with the same access time to five digits.
+
+Model reads 4 to 6% fast against the whole core
+-----------------------------------------------
+
+In the ``make model-timing`` run the model's access time, the sum of clock to wordline, wordline to SAE and SAE to Q on the column slice, is below the model bench's read of the whole core at every corner: 1.673 against 1.764 ns at tt, 3.31 against 3.462 ns at ss_cold, 1.302 against 1.387 ns at ff_hot, 2.478 against 2.632 ns at fs_cold and 1.54 against 1.636 ns at sf_hot, an error of 4.4 to 6.1% against the 15% limit. The sign never changes, so the slice's lumped loads of the other fifteen columns make the path a little lighter than the whole core. We have not traced the difference to one block, and the model was not corrected for it.
+
+Controller's cells add a gigabyte to a run
+------------------------------------------
+
+With the controller's flow netlist beside the core, a ``standby`` run at ff_hot held 3.8 GB against 2.6 GB for ``darsa_core`` alone (``signoff sim`` with ``/usr/bin/time``), and the ``march`` run at tt reported 3.7 GB. The controller is about 160 kit cells, and each transistor costs ngspice about 0.85 MB with the kit's models, as the core's do. signoff starts the five ``standby`` runs and the ``power`` run side by side, and six such runs would not fit in 23 GB, so ``.ci/run`` now allows 3.9 GB a run when it sets the number of parallel runs (five on a 24 GB machine, against eight before).

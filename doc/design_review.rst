@@ -214,3 +214,21 @@ against the built netlists. The table keeps the findings that this part of the w
        VDD*Ck/(Ck+Cb+Cbl+Cn) from the same run's small-signal capacitances of BL and the NBL
        node on the extracted column.
      - ``nbl`` row ``nbl_ratio`` (within 15% at every corner)
+   * - R13
+     - The model's fault could not fail its row. A late SAE tap or a weak Q driver moves the
+       block simulations and the transistor read by the same amount, so ``access_error_pct``
+       stays put, and the only absolute bound was the 6 ns limit.
+     - high
+     - The model prints its own access time, a sum of the block delays, and a project row holds
+       it to 4 ns at every corner. The planted slip is sized to cross that row.
+     - ``model`` row ``model_access`` and its fault ``sae_last_tap``
+   * - R15
+     - The model's setup and hold check clashed with the controller's bench. Icarus does not
+       evaluate ``$setuphold``, and a behavioural check sees the controller's test-port outputs
+       change at the clock edge itself, which breaks the 0.1 ns hold on every edge.
+     - high
+     - The check is behavioural code in the model. The controller's bench passes the test port
+       through a delay that stands for the controller's clock-to-Q, and the flow's constraints
+       time that path against the hold (``set_output_delay -min -0.1``).
+     - ``bist`` (fault-free run and a late-address case), and the flow's hold slack
+       (``flow_hold_slack``)
