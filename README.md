@@ -27,7 +27,10 @@ Every access starts at the rising clock edge. The clock-high half is the access 
 | D[15:0] | in | write data, registered |
 | Q[15:0] | out | read data; changes only on a read and holds through writes and idle cycles |
 | NBL_DIS | in | test: high keeps every NBL node at ground (assist off), registered with WEN |
-| TSEL, TCEN, TWEN, TA[3:0], TD | in | test port for the March C- controller; TSEL high selects it, TD is broadcast to all sixteen data bits |
+| BIST_START | in | test: high runs March C-; low resets the controller at once, with its release synchronised to CLK |
+| BIST_DONE, BIST_FAIL | out | March C- finished; a read miscompared |
+| BIST_FADDR[3:0] | out | first failing address, held until BIST_START falls |
+| TSEL, TCEN, TWEN, TA[3:0], TD | in | `darsa_core` only: the test port that the controller drives; TSEL high selects it, TD is broadcast to all sixteen data bits |
 | VDD, VSS | supply | 1.5 to 1.95 V |
 
 Address and data must be valid 2 ns before the rising edge and held 0.1 ns after it. The `macro` testbench holds them valid only in that window and drives their complement otherwise.
@@ -39,6 +42,14 @@ One column is drawn in Magic from Tcl scripts under the kit's ordinary logic rul
 ![The drawn column](doc/column.png)
 
 `signoff/column.toml` checks the column alone: zero DRC errors in the KLayout and Magic decks, an LVS match (137 devices, 26 ports), and the NBL level of its own write, with its controls driven by transistors of the testbench. The column powers up with every wordline high so the background is written through the ports, then word 0 is written the other way with the kick while the fifteen other cells hold the state that the negative bitline disturbs, and every word is read back through Q. `signoff/darsa.toml` lists the column with its layout, so `macro`, `write`, `nbl`, `sense`, `standby` and `power` simulate its extracted netlist, while `snm`, `wm` and `disturb` keep the schematic bitcell.
+
+## The timed model and the controller
+
+`rtl/darsa_model.sv` is a timed SystemVerilog model of `darsa_core` for logic simulation. Its delays (clock to wordline, wordline to SAE, SAE to Q, wordline to storage-node crossing) and its NBL depth come from one corner's file in `rtl/timing/`, which the `model` bench writes from block simulations at that corner: reads of a 0 and a 1 and one write on the column slice with the extracted column. The model's access time is the sum of the three read delays. The bench then runs the model in Icarus and reads one word of the whole core on transistors, and prints the difference between the two access times (`access_error_pct`). An access that breaks the 2 ns setup or the 0.1 ns hold, or sees an unknown input, gives an unknown result, as the datasheet describes. `make model-timing` runs the bench at the five corners and copies each corner's file to `rtl/timing/`, where it is committed as generated.
+
+`rtl/darsa_bist.sv` is the March C- controller. It drives the core's test port, compares every read on all sixteen bits and reports BIST_DONE, BIST_FAIL and the first failing address. `benches/bist_tb.sv` is its self-checking testbench around the model, with a fault-free run, stuck-at, transition, address-decoder and coupling faults forced into the model's array from the testbench, a late-address case, and a reset test with the clock held low that counts every unknown output bit. `flow/run.sh` takes the controller through the PDK's stock OpenROAD flow for sky130hd at 50 MHz, times it at the slow and fast corners with a 5% derate, and `make bist-netlist` converts the routed netlist to a SPICE subcircuit on the kit's cells (`flow/to_spice.py`). `spice/darsa.spice` places that netlist beside `darsa_core`, and `standby`, `power` and `march` simulate the whole macro with it. `march` raises BIST_START at tt and runs the first March C- element and nine addresses of the next on transistors, checking the addressed word after each write and that BIST_FAIL stays low.
+
+The datasheet is `doc/datasheet.rst`. Its table of figures by corner, `doc/datasheet_figures.rst`, is written by `sweeps/datasheet_table.py` from a CI run's values, and its plots by `make plots` (`sweeps/plots.py`) from bench runs of their own.
 
 ## Results
 
@@ -82,8 +93,10 @@ The cell is sized for read stability, yet it writes without the assist at every 
 |---|---|---|
 | Sense amplifier placed mirrored, inputs crossed | `tests/faults/sense_inputs_crossed.patch` | LVS of `signoff/column.toml` (the amplifier's drain nets are wired differently) |
 | Coupling capacitor drawn and entered at half its side | `tests/faults/coupling_cap_half_side.patch` | `nbl_level_column` (-58 mV at tt and no deeper than -85 mV at any corner), with DRC and LVS still clean |
+| SAE gated by the timer's last tap in place of its SAE tap | `tests/faults/sae_last_tap.patch` | `model_access` (the model's own access time, 6.30 ns against 3.31 ns at ss_cold in a run of the patched copy while the fault was made), while `model_access_error` still holds because the slice and the whole core move together |
+| Descending March C- elements decoded one element off, so one of them counts up | `tests/faults/bist_descending_counts_up.patch` | `bist_bench` (15 failed checks in a run of the patched copy while the fault was made) |
 
-Both run in the faults check of `signoff/column.toml` on every CI run.
+The first two run in the faults check of `signoff/column.toml`, the last two in that of `signoff/darsa.toml`, on every CI run.
 
 ## Run time
 
@@ -96,16 +109,22 @@ The main testbench writes and reads the checkerboard through the whole core on t
     make
     signoff sim signoff/darsa.toml macro --corner tt
 
-The unit tests (the butterfly measurement, and the check that the MIM sizes in the write driver's schematic equal the drawn plates, which LVS compares only by area) run with:
+The unit tests (the butterfly measurement, the check that the MIM sizes in the write driver's schematic equal the drawn plates, which LVS compares only by area, the model bench's parsing and the model's own checks, the netlist conversion, the plots and the datasheet table) run with:
 
     make test
+
+The timed model, the controller's testbench and its flow run alone with:
+
+    signoff sim signoff/darsa.toml model --corner tt
+    signoff sim signoff/darsa.toml bist
+    signoff sim signoff/darsa.toml flow
 
 The column is drawn, checked and simulated alone with:
 
     make layout
     signoff run signoff/column.toml
 
-The records outside CI run with `make crossings` and `make write-vmin` (about 30 minutes each on 8 cores), each writing its page in `doc/`.
+The records outside CI run with `make crossings` and `make write-vmin` (about 30 minutes each on 8 cores), each writing its page in `doc/`. `make model-timing` renews the committed timing files of the model (about 4 CPU-minutes), and `make plots` the datasheet's plots (about 20 CPU-minutes, mostly the 200-seed write run, and it reads the runs that `make model-timing` leaves in `build/model`).
 
 CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints the pending list and runs `signoff run` on `signoff/column.toml` and then on `signoff/darsa.toml`, and prints its own wall and CPU time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, and is not a sign-off.
 
@@ -120,7 +139,10 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 | Netgen, KLayout | LVS and the second DRC deck, through `signoff` |
 | Python with the `klayout` module (`$PYTHON_EXE`) | the picture of the column |
 | sky130A PDK under `$PDK_ROOT` | device models and the kit's standard cells used as testbench drivers and loads |
-| Python 3 with numpy and pytest | the butterfly measurement and its tests |
+| Python 3 with numpy and pytest | the butterfly measurement, the model bench and the tests |
+| matplotlib (from PyPI, installed by `.ci/run`) | the datasheet's plots and their tests |
+| Icarus Verilog 13 | the timed model and the controller's testbench |
+| Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` | the controller's stock flow for sky130hd, and its timing at the slow and fast corners |
 | GNU make, git | the build, and the check that the generated decks are committed as generated |
 
 ## Layout of the repository
@@ -128,11 +150,13 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (schematic and symbol each) |
-| `spice/` | `column`, `decoder` and `darsa_core` as SPICE subcircuits, with estimated loads of the wires outside the drawn column |
+| `spice/` | `column`, `decoder`, `darsa_core` and `darsa` as SPICE subcircuits, with estimated loads of the wires outside the drawn column |
+| `rtl/` | the timed model, the March C- controller, and the model's timing files for each corner (generated by `benches/model.py`) |
+| `flow/` | the controller's flow configuration, constraints, flow and timing scripts, and the conversion of its netlist to SPICE |
 | `layout/` | the column's Magic Tcl scripts, one a leaf, the floorplan of shared tracks, and the picture's script |
-| `benches/` | ngspice testbenches; `gen_core_benches.py` writes `macro.sp`, `standby.sp`, `power.sp` and `column_nbl.sp` |
-| `sweeps/` | the records run outside CI: the crossings' configuration and the write supply floor, each with the script that writes its page |
+| `benches/` | ngspice testbenches, the model bench (`model.py` with its slice decks and Icarus testbench) and the controller's testbench; `gen_core_benches.py` writes `macro.sp`, `standby.sp`, `power.sp`, `march.sp`, `column_nbl.sp` and `model_core.sp` |
+| `sweeps/` | the records run outside CI: the crossings' configuration and the write supply floor, each with the script that writes its page, the datasheet's plots and its table of figures |
 | `darsa/` | the butterfly (largest-square) measurement |
 | `signoff/` | the sign-off configurations (`darsa.toml`, `column.toml`), the locked limits and the pending list |
-| `doc/` | design review, design notes, the generated records of the crossings and the supply floor, and the column's picture |
+| `doc/` | the datasheet with its plots and generated table, design review, design notes, the generated records of the crossings and the supply floor, and the column's picture |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
