@@ -186,6 +186,16 @@ TSEL is high, but the three cycles before the controller takes the test port are
 accesses, so CEN must be held high from BIST_START to BIST_DONE. NBL_DIS has no test source and
 still acts during March C-, which gives the assist screen above.
 
+In the CI run named in the table of figures, the controller's testbench around the timed model
+(tt timing) passed its fault-free run, the late-address case and one or more injected faults of
+each class that March C- detects (stuck-at, transition, address decoder and coupling, each with
+the right first failing address), with no failed check, and its reset test with the clock held
+low left no unknown output bit. Through the stock OpenROAD flow for sky130hd at 50 MHz the
+controller routed with no violation, with a worst setup slack of 6.133 ns and a worst hold slack
+of 0.214 ns at the slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate.
+On transistors at tt (``march``), the controller's flow netlist wrote every word of the first
+element and nine words of the next with no wrong word, and BIST_FAIL stayed low.
+
 Timed model
 -----------
 

@@ -1,6 +1,6 @@
 .. Written by sweeps/datasheet_table.py. Edit the generator, not this page.
 
-The figures below come from the CI run of commit 5611ff2. A blank cell is a corner at which the figure is not run.
+The figures below come from the CI run of commit be149fe (bash .ci/run on a clean clone, signoff/darsa.toml and signoff/column.toml both SIGNOFF PASS). A blank cell is a corner at which the figure is not run.
 
 .. list-table::
    :header-rows: 1
@@ -32,35 +32,43 @@ The figures below come from the CI run of commit 5611ff2. A blank cell is a corn
    * - Read access time of the timed model
      - ns
      - model
-     - 
-     - 
-     - 
-     - 
-     - 
-   * - Model against transistors, access time
+     - 1.67
+     - 3.31
+     - 1.3
+     - 2.48
+     - 1.54
+   * - Read access time, one read in the model bench
+     - ns
+     - extracted
+     - 1.76
+     - 3.46
+     - 1.39
+     - 2.63
+     - 1.64
+   * - Model against that read, access time
      - %
      - model
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 5.15
+     - 4.38
+     - 6.11
+     - 5.85
+     - 5.88
    * - Write time of the timed model
      - ns
      - model
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0.154
+     - 0.288
+     - 0.133
+     - 0.255
+     - 0.131
    * - NBL depth of the timed model
      - mV
      - model
-     - 
-     - 
-     - 
-     - 
-     - 
+     - -199
+     - -158
+     - -209
+     - -129
+     - -251
    * - Write time, worst of 200 seeds at 1.5 V
      - ns
      - extracted
@@ -160,15 +168,15 @@ The figures below come from the CI run of commit 5611ff2. A blank cell is a corn
    * - Standby current, 1.95 V and 105 C
      - uA
      - extracted
-     - 0.25
-     - 0.0763
-     - 1.27
-     - 1.33
-     - 0.11
+     - 0.256
+     - 0.0785
+     - 1.34
+     - 1.37
+     - 0.13
    * - Average power, 1.8 V, 27 C, 50 MHz
      - uW
      - extracted
-     - 358
+     - 421
      - 
      - 
      - 
@@ -176,7 +184,7 @@ The figures below come from the CI run of commit 5611ff2. A blank cell is a corn
    * - March C- on transistors, wrong words and BIST_FAIL
      - count
      - extracted
-     - 
+     - 0
      - 
      - 
      - 

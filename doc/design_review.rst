@@ -178,14 +178,37 @@ against the built netlists. The table keeps the findings that this part of the w
        looser charge tolerance and device bypass were tried on ``macro`` and rejected, because
        at ss_cold they moved the access time by 5% and 1%.
      - ``.ci/run`` prints its wall time and the CPU time of its children; the README records
-       both. The CI runs of this work took 236 to 318 CPU-minutes and 30 to 41 minutes, over
-       the CPU target, which stays on the pending list (``ci_cost``)
+       both. The CI runs with the drawn column took 236 to 318 CPU-minutes and 30 to 41
+       minutes, and the CI run of be149fe, with the model and the controller, 271.5
+       CPU-minutes and 48 min 51 s, over the targets of 200 CPU-minutes and 40 minutes, which
+       stay on the pending list (``ci_cost``)
    * - T4
      - The kick delay was measured only in the slice, whose lumped loads stand in for the other
        fifteen columns.
      - low
      - ``macro`` prints its own wordline-to-kick delay on the write of word 1.
      - ``macro`` (``t_kick``), compared with ``write`` in the design notes
+   * - T5
+     - A run of ``darsa`` with the controller's flow netlist holds 3.8 GB against 2.6 GB for
+       the core alone, and signoff starts the five ``standby`` runs and the ``power`` run side
+       by side, so eight parallel runs on a 24 GB machine would have been killed for memory.
+     - high
+     - ``.ci/run`` sets the number of parallel runs from the free memory at 3.9 GB a run.
+     - The CI run of be149fe (six runs side by side, no run killed, ``standby`` and ``power``
+       started together)
+   * - T6
+     - Icarus refused a testbench's ``force`` on one bit of a word of the model's unpacked
+       array, so no March C- fault could be injected into the model.
+     - medium
+     - The model's array is packed (``logic [0:15][15:0] mem``).
+     - ``bist``, whose fault cases must each raise BIST_FAIL with the right first address
+   * - T7
+     - The operating point of ``march`` converged only by ngspice's transient fallback (a note
+       of signoff), which can leave a latch or flop of the controller unsettled at time 0.
+     - low
+     - None needed so far: BIST_START is low at time 0, so every flop of the controller is
+       held in reset, and every cell and output latch of the core is set by ``.ic``.
+     - ``march`` (no wrong word and BIST_FAIL low at tt)
    * - R14
      - The NBL fault could not move the extracted column. A slip in the schematic alone fails
        LVS, and under a layout fault only labelled nets can be probed, while the slice read

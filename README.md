@@ -45,7 +45,7 @@ One column is drawn in Magic from Tcl scripts under the kit's ordinary logic rul
 
 ## The timed model and the controller
 
-`rtl/darsa_model.sv` is a timed SystemVerilog model of `darsa_core` for logic simulation. Its delays (clock to wordline, wordline to SAE, SAE to Q, wordline to storage-node crossing) and its NBL depth come from one corner's file in `rtl/timing/`, which the `model` bench writes from block simulations at that corner: reads of a 0 and a 1 and one write on the column slice with the extracted column. The model's access time is the sum of the three read delays. The bench then runs the model in Icarus and reads one word of the whole core on transistors, and prints the difference between the two access times (`access_error_pct`). An access that breaks the 2 ns setup or the 0.1 ns hold, or sees an unknown input, gives an unknown result, as the datasheet describes. `make model-timing` runs the bench at the five corners and copies each corner's file to `rtl/timing/`, where it is committed as generated.
+`rtl/darsa_model.sv` is a timed SystemVerilog model of `darsa_core` for logic simulation. Its delays (clock to wordline, wordline to SAE, SAE to Q, wordline to storage-node crossing) and its NBL depth come from one corner's file in `rtl/timing/`, which the `model` bench writes from block simulations at that corner: reads of a 0 and a 1 and one write on the column slice with the extracted column. The model's access time is the sum of the three read delays. The bench then runs the model in Icarus and reads one word of the whole core on transistors, and prints the difference between the two access times (`access_error_pct`). An access that breaks the 2 ns setup or the 0.1 ns hold, or sees an unknown input, gives an unknown result, as the datasheet describes. `make model-timing` runs the bench at the five corners and copies each corner's file to `rtl/timing/`, where it is committed as generated. The committed files are the same, byte for byte, as those that the model bench wrote in the CI run named under Results.
 
 `rtl/darsa_bist.sv` is the March C- controller. It drives the core's test port, compares every read on all sixteen bits and reports BIST_DONE, BIST_FAIL and the first failing address. `benches/bist_tb.sv` is its self-checking testbench around the model, with a fault-free run, stuck-at, transition, address-decoder and coupling faults forced into the model's array from the testbench, a late-address case, and a reset test with the clock held low that counts every unknown output bit. `flow/run.sh` takes the controller through the PDK's stock OpenROAD flow for sky130hd at 50 MHz, times it at the slow and fast corners with a 5% derate, and `make bist-netlist` converts the routed netlist to a SPICE subcircuit on the kit's cells (`flow/to_spice.py`). `spice/darsa.spice` places that netlist beside `darsa_core`, and `standby`, `power` and `march` simulate the whole macro with it. `march` raises BIST_START at tt and runs the first March C- element and nine addresses of the next on transistors, checking the addressed word after each write and that BIST_FAIL stays low.
 
@@ -53,7 +53,7 @@ The datasheet is `doc/datasheet.rst`. Its table of figures by corner, `doc/datas
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 817be8f with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF OPEN). The earlier CI runs of commits 923f86a and 8f28667, which differ from it only in the Makefile's layout rules, a unit test and documents, gave the same figures. Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics. Schematic means the schematic cell alone. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit be149fe with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF PASS). Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics, and, in `standby`, `power` and `march`, the controller's flow netlist on the kit's cells. Schematic means the schematic cell alone. Model means the timed model with its corner's parameters from the same run. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples. `doc/datasheet.rst` has every figure by corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -67,19 +67,28 @@ The figures below come from the CI run of `bash .ci/run` on a clean clone of com
 | NBL level of the written low bitline | -100 to -300 mV | -129 mV | fs_cold (deepest -251 mV at sf_hot) | extracted | met |
 | Unselected cells flipped by the NBL | 0 | 0 | every corner | extracted | met |
 | NBL level, column alone (`signoff/column.toml`) | -100 to -300 mV | -130 mV | fs_cold (deepest -237 mV at sf_hot) | extracted | met |
-| Standby current, 1.95 V and 105 C, `darsa_core` | at most 10 uA | 1.33 uA | fs_cold | extracted | met |
-| Average power, 1.8 V, 27 C, 50 MHz | at most 500 uW | 358 uW | tt | extracted | met |
+| Standby current, 1.95 V and 105 C, controller idle | at most 10 uA | 1.37 uA | fs_cold | extracted | met |
+| Average power, 1.8 V, 27 C, 50 MHz, controller idle | at most 500 uW | 421 uW | tt | extracted | met |
+| Model's access time against a read of the whole core | within 15% | 6.1% | ff_hot | model | met |
+| March C- testbench around the model, failed checks | 0 | 0 | Icarus | model | met |
+| Unknown controller outputs after reset, clock held low | 0 | 0 | Icarus | RTL | met |
+| Controller's route violations in the stock flow | 0 | 0 | sky130hd | flow | met |
+| Controller's worst setup slack, slow and fast, 5% derate | at least 0 ns | 6.133 ns | slow | flow | met |
+| Controller's worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.214 ns | fast | flow | met |
+| Model's own access time | at most 4 ns | 3.31 ns | ss_cold | model | met (project row) |
+| Model's write time | at most 2 ns | 0.288 ns | ss_cold | model | met (project row) |
+| Model's NBL depth | -100 to -300 mV | -129 mV | fs_cold | model | met (project row) |
+| March C- through the controller on transistors, wrong words and BIST_FAIL | 0 | 0 | tt | extracted | met (project row) |
 | Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.468 ns | sf_hot | extracted | met (project row) |
 | NBL node step against the capacitor ratio | within 15% | 3.2% | sf_hot | extracted | met (project row) |
 | Sense margin, mean minus 4 sigma over 50 seeds | above 0 mV | 1286 mV | fs_cold | extracted | met (project goal) |
 | Write margin, mean minus 4 sigma over 200 seeds | at least 100 mV | 305 mV | fs_cold | schematic | met (project goal) |
 | Hold SNM, mean minus 4 sigma over 200 seeds | at least 200 mV | 555 mV | ss_cold | schematic | met (project goal) |
-| Disturb flip level, mean plus 4 sigma over 200 seeds | at most -600 mV | -934 mV | sf_hot | schematic | met (project goal) |
+| Disturb flip level, mean plus 4 sigma over 200 seeds | at most -600 mV | -935 mV | sf_hot | schematic | met (project goal) |
 | Write yield with the assist off, 200 seeds at 1.5 V | 1 | 1 | fs_cold and ss_cold | extracted | met (project stretch row) |
 | Write time with the assist off, worst of 200 seeds at 1.5 V | at most 2 ns | 0.337 ns | ss_cold | extracted | met (project stretch row) |
-| Model agreement, March C- bench and reset, controller flow | | | | | not built, on the pending list |
 
-The standby and power rows run on `darsa_core` alone until the March C- controller exists. The pending list in `signoff/pending` holds every part of the specification that is not built yet (the timed model, the controller and its flow, the datasheet and their planted faults) and the CI cost, which is over its target.
+The controller adds 0.04 uA to the standby current (1.33 uA for `darsa_core` alone in the CI run of 817be8f) and 63 uW to the average power (358 uW) at those corners. Its clock is not gated, so its clock tree and flops are driven every cycle, in reset too. The pending list in `signoff/pending` now holds only the CI cost, which is over its target, and a `tool:` row on how LVS compares MIM capacitors, with the unit test that stands in.
 
 Outside CI, `make crossings` ran each block's shortest bench once at the four crossings of the ranges (`doc/crossings.rst`), and every row held. `make write-vmin` swept the supply at fs_cold (`doc/write_vmin.rst`).
 
@@ -100,7 +109,7 @@ The first two run in the faults check of `signoff/column.toml`, the last two in 
 
 ## Run time
 
-A macro run holds about 2.6 GB, and `.ci/run` starts no more simulations at once than the free memory holds (eight on a 24 GB machine). In the CI run named above the whole of CI took 30 min 20 s of wall time and 236 CPU-minutes on 8 cores, against a target of 40 minutes and 170 CPU-minutes. The same work took 35 min 32 s and 276 CPU-minutes for 8f28667 and 40 min 42 s and 318 CPU-minutes for 923f86a, so the figure moves by a third from run to run on this machine. In the run named above the macro was 103 CPU-minutes: each of its 12 runs took about 9 minutes with eight such runs side by side, against about 7 minutes for one run at tt beside three others while the time step was tuned. `write` took 57, `sense` 34, `wm` 10, `snm` 9, `standby` 8 and `disturb` 6 CPU-minutes. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%.
+A run of `darsa_core` holds about 2.6 GB and a run of `darsa` with the controller's cells about 3.8 GB, and signoff starts the five `standby` runs and the `power` run side by side. `.ci/run` therefore starts no more simulations at once than the free memory holds at 3.9 GB a run (six on this 24 GB machine, against eight before the controller was added). In the CI run named above the whole of CI took 48 min 51 s of wall time and 271.5 CPU-minutes on 8 cores, against a target of 40 minutes and 200 CPU-minutes, so the CI cost stays on the pending list. Summed over the runs of each bench (from the times of the run folders), `macro` took 99.5 minutes for its 12 runs, `write` 55.6 for 1,400 runs, `sense` 37.1, `march` 14.3, `snm` 12.7, `wm` 12.3, `standby` 12.2, `disturb` 7.4, `power` 5.3, `model` 2.9 and `flow` 1.6. Before the model and the controller, the same CI took 236 to 318 CPU-minutes and 30 to 41 minutes in four runs (817be8f, 8f28667, 923f86a, 5611ff2), so the figure moves by a third from run to run on this machine. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models (2.0 of 3.5 s at tt), which no bench setting reaches.
 
 ## Running it
 
