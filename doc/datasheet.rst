@@ -13,6 +13,12 @@ and equalise, the write drivers with their NBL capacitors, latch-type sense ampl
 set-reset output latches, and an inverter-chain sense-enable timer. Every control edge follows
 the clock through the control block and the timer.
 
+.. image:: column.png
+
+The drawn column (sixteen bitcells on top, then precharge and equaliser, the write driver with
+its two MIM capacitors, and the sense amplifier), 5.40 um wide and 52.6 um tall, rendered from
+the GDS that ``make layout`` writes. Sixteen columns abut side by side.
+
 Operation
 ---------
 
