@@ -179,9 +179,9 @@ against the built netlists. The table keeps the findings that this part of the w
        at ss_cold they moved the access time by 5% and 1%.
      - ``.ci/run`` prints its wall time and the CPU time of its children; the README records
        both. The CI runs with the drawn column took 236 to 318 CPU-minutes and 30 to 41
-       minutes, and the CI run of be149fe, with the model and the controller, 271.5
-       CPU-minutes and 48 min 51 s, over the targets of 200 CPU-minutes and 40 minutes, which
-       stay on the pending list (``ci_cost``)
+       minutes, and the CI runs of be149fe and 3985112, with the model and the controller,
+       271.5 and 283.3 CPU-minutes and 48 min 51 s and 51 min 4 s, over the targets of 200
+       CPU-minutes and 40 minutes, which stay on the pending list (``ci_cost``)
    * - T4
      - The kick delay was measured only in the slice, whose lumped loads stand in for the other
        fifteen columns.

@@ -109,7 +109,7 @@ The first two run in the faults check of `signoff/column.toml`, the last two in 
 
 ## Run time
 
-A run of `darsa_core` holds about 2.6 GB and a run of `darsa` with the controller's cells about 3.8 GB, and signoff starts the five `standby` runs and the `power` run side by side. `.ci/run` therefore starts no more simulations at once than the free memory holds at 3.9 GB a run (six on this 24 GB machine, against eight before the controller was added). In the CI run named above the whole of CI took 48 min 51 s of wall time and 271.5 CPU-minutes on 8 cores, against a target of 40 minutes and 200 CPU-minutes, so the CI cost stays on the pending list. Summed over the runs of each bench (from the times of the run folders), `macro` took 99.5 minutes for its 12 runs, `write` 55.6 for 1,400 runs, `sense` 37.1, `march` 14.3, `snm` 12.7, `wm` 12.3, `standby` 12.2, `disturb` 7.4, `power` 5.3, `model` 2.9 and `flow` 1.6. Before the model and the controller, the same CI took 236 to 318 CPU-minutes and 30 to 41 minutes in four runs (817be8f, 8f28667, 923f86a, 5611ff2), so the figure moves by a third from run to run on this machine. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models (2.0 of 3.5 s at tt), which no bench setting reaches.
+A run of `darsa_core` holds about 2.6 GB and a run of `darsa` with the controller's cells about 3.8 GB, and signoff starts the five `standby` runs and the `power` run side by side. `.ci/run` therefore starts no more simulations at once than the free memory holds at 3.9 GB a run (six on this 24 GB machine, against eight before the controller was added). In the CI run named above the whole of CI took 48 min 51 s of wall time and 271.5 CPU-minutes on 8 cores, and the CI run of 3985112, which changed only documents and gave the same figures in both reports, took 51 min 4 s and 283.3 CPU-minutes. Both are over the target of 40 minutes and 200 CPU-minutes, so the CI cost stays on the pending list. Summed over the runs of each bench (from the times of the run folders), `macro` took 99.5 minutes for its 12 runs, `write` 55.6 for 1,400 runs, `sense` 37.1, `march` 14.3, `snm` 12.7, `wm` 12.3, `standby` 12.2, `disturb` 7.4, `power` 5.3, `model` 2.9 and `flow` 1.6. Before the model and the controller, the same CI took 236 to 318 CPU-minutes and 30 to 41 minutes in four runs (817be8f, 8f28667, 923f86a, 5611ff2), so the figure moves by a third from run to run on this machine. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models (2.0 of 3.5 s at tt), which no bench setting reaches.
 
 ## Running it
 
