@@ -131,10 +131,10 @@ def access_waves(cycles, first, outside=True, dis_toggle=True):
     return waves | {"cen": pwl(cen), "wen": pwl(wen), "nbl_dis": pwl(dis)}
 
 
-def cell_states(value, core=CORE):
-    """.ic lines that set every cell; value(word, bit) is the level of node q."""
+def cell_states(value, core=CORE, words=range(WORDS)):
+    """.ic lines that set the cells of the words given; value(word, bit) is the level of node q."""
     lines = []
-    for word in range(WORDS):
+    for word in words:
         for bit in range(BITS):
             high = value(word, bit)
             lines.append(f".ic v({core}.xcol{bit}.xc{word}_q)={high} v({core}.xcol{bit}.xc{word}_qb)={complement(high)}")
@@ -148,6 +148,21 @@ def latch_states(value, core=CORE):
         high, low = LATCH
         lines.append(f".ic v({core}.xcol{bit}.{high})={value(bit)} v({core}.xcol{bit}.{low})={complement(value(bit))}")
     return lines
+
+
+def slowest(delays):
+    """.meas lines of each (suffix, trig and targ) delay, named ta_SUFFIX, and of their running maximum.
+    Returns the lines and the name of the last maximum."""
+    lines, running = [], None
+    for suffix, span in delays:
+        name = f"ta_{suffix}"
+        lines.append(f".meas tran {name} {span}")
+        if running:
+            lines.append(f".meas tran tmax_{suffix} param='max({running}, {name})'")
+            running = f"tmax_{suffix}"
+        else:
+            running = name
+    return lines, running
 
 
 # MACRO
@@ -223,16 +238,10 @@ def macro():
     lines.append(f".meas tran errors param='{running}'")
 
     lines += ["", "* ACCESS TIME", "* Clock at 50% to each Q at 50% in every read; the slowest bit of the slowest read counts."]
-    running = None
-    for cycle, bit in access:
-        name = f"ta_c{cycle}_b{bit}"
-        lines.append(f".meas tran {name} trig v(clk) val='vdd/2' td={edge(cycle, first) - 1:.3f}n rise=1 "
-                     f"targ v(q{bit}) val='vdd/2' td={edge(cycle, first):.3f}n cross=1")
-        if running:
-            lines.append(f".meas tran tmax_c{cycle}_b{bit} param='max({running}, {name})'")
-            running = f"tmax_c{cycle}_b{bit}"
-        else:
-            running = name
+    measures, running = slowest((f"c{cycle}_b{bit}",
+                                 f"trig v(clk) val='vdd/2' td={edge(cycle, first) - 1:.3f}n rise=1 "
+                                 f"targ v(q{bit}) val='vdd/2' td={edge(cycle, first):.3f}n cross=1") for cycle, bit in access)
+    lines += measures
     lines += [f".meas tran t_access_ns param='{running}*1e9'",
               "",
               "* KICK DELAY",
@@ -535,9 +544,7 @@ def model_core():
               "* rise and half fall. The other cells are left to the operating point, where each settles to one",
               "* side, because every node under .ic slows the operating point by about 0.1 s (the run at tt took",
               "* 94 s with all 256 cells set and 28 s with one word)."]
-    for bit in range(BITS):
-        high = "{vdd}" if pattern[bit] else "0"
-        lines.append(f".ic v(xcore.xcol{bit}.xc{word}_q)={high} v(xcore.xcol{bit}.xc{word}_qb)={complement(high)}")
+    lines += cell_states(lambda word, bit: "{vdd}" if pattern[bit] else "0", words=[word])
     lines += latch_states(lambda bit: "0" if pattern[bit] else "{vdd}")
 
     lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in ["clk"] + [f"q{b}" for b in range(BITS)]), TRAN % end]
@@ -549,15 +556,9 @@ def model_core():
     lines.append(f".meas tran errors param='{' + '.join(terms)}'")
 
     lines += ["", "* ACCESS TIME", "* Clock at 50% to each Q at 50%; the slowest bit counts."]
-    running = None
-    for bit in range(BITS):
-        name = f"ta_b{bit}"
-        lines.append(f".meas tran {name} trig v(clk) val='vdd/2' rise=1 targ v(q{bit}) val='vdd/2' td={first:.3f}n cross=1")
-        if running:
-            lines.append(f".meas tran tmax_b{bit} param='max({running}, {name})'")
-            running = f"tmax_b{bit}"
-        else:
-            running = name
+    measures, running = slowest((f"b{bit}", f"trig v(clk) val='vdd/2' rise=1 targ v(q{bit}) val='vdd/2' td={first:.3f}n cross=1")
+                                for bit in range(BITS))
+    lines += measures
     lines += [f".meas tran t_access_ns param='{running}*1e9'", ".end"]
     return lines
 
