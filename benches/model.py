@@ -89,6 +89,29 @@ def access_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def defines(text):
+    """The value of each define of a timing file, by name."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("//") or not line.strip():
+            continue
+        match = re.fullmatch(r"`define\s+(\w+)\s+(\S+)", line.strip())
+        if not match:
+            raise BenchError(f"not a define: {line.strip()}")
+        if match[1] in found:
+            raise BenchError(f"{match[1]} is defined twice")
+        found[match[1]] = match[2]
+    if not found:
+        raise BenchError("the timing file defines nothing")
+    return found
+
+
+def stale_defines(written, committed):
+    """How many defines of the timing file just written differ from, or are missing in, the committed one."""
+    new, old = defines(written), defines(committed)
+    return sum(new.get(name) != old.get(name) for name in new.keys() | old.keys())
+
+
 def timing_file(corner, delays):
     """The defines of one corner, delays in ns and the NBL level in mV."""
     lines = ["// Written by benches/model.py. Edit the generator, not this file.",
@@ -186,6 +209,12 @@ def main():
     delays = {name: path[name] for name in ("t_clk_wl", "t_wl_sae", "t_sae_q")} | written
     timing = folder / f"{corner}.svh"
     timing.write_text(timing_file(corner, delays))
+    # The committed file of this corner must be the one that this run writes, so a circuit change
+    # without make model-timing fails here.
+    committed = ROOT / "rtl/timing" / f"{corner}.svh"
+    if not committed.exists():
+        raise BenchError(f"{committed.relative_to(ROOT)} is missing")
+    stale = stale_defines(timing.read_text(), committed.read_text())
     output = model_run(folder, timing)
     measured = figures(output, ["access_ns", "store_ns"])
     printed = banner(output)
@@ -203,7 +232,8 @@ def main():
     results |= {"split_mv": path["split"], "t_write_ns": written["t_write"], "v_nbl_mv": written["v_nbl"],
                 "t_access_model_ns": measured["access_ns"], "t_write_model_ns": printed["write"],
                 "v_nbl_model_mv": printed["nbl"], "t_access_ns": core["t_access_ns"],
-                "access_error_pct": access_error_pct(measured["access_ns"], core["t_access_ns"])}
+                "access_error_pct": access_error_pct(measured["access_ns"], core["t_access_ns"]),
+                "timing_stale": stale}
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
 

@@ -98,6 +98,38 @@ def test_timing_file():
                          "`define DARSA_T_SAE_Q 0.717", "`define DARSA_T_WRITE 0.288", "`define DARSA_V_NBL -157.7"]
 
 
+TIMING_TT = {"t_clk_wl": 0.749, "t_wl_sae": 0.586, "t_sae_q": 0.338, "t_write": 0.154, "v_nbl": -199.2}
+
+
+def test_a_timing_file_equal_to_the_committed_one_is_not_stale():
+    text = model.timing_file("tt", TIMING_TT)
+    assert model.stale_defines(text, text) == 0
+    assert model.stale_defines(text, TIMING.read_text()) == model.stale_defines(TIMING.read_text(), text)
+
+
+def test_each_changed_or_missing_define_counts_once():
+    committed = model.timing_file("tt", TIMING_TT)
+    changed = model.timing_file("tt", TIMING_TT | {"t_wl_sae": 0.601, "v_nbl": -180.0})
+    assert model.stale_defines(changed, committed) == 2
+    assert model.stale_defines(committed, changed) == 2
+    shorter = "\n".join(line for line in committed.splitlines() if "T_WRITE" not in line) + "\n"
+    assert model.stale_defines(shorter, committed) == 1
+    assert model.stale_defines(committed, shorter) == 1
+    assert model.stale_defines(model.timing_file("ss_cold", TIMING_TT), committed) == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "defines nothing"),
+    ("// Written by benches/model.py.\n", "defines nothing"),
+    ("`define DARSA_T_WRITE 0.154\n`define DARSA_T_WRITE 0.155\n", "twice"),
+    ("`define DARSA_T_WRITE\n", "not a define"),
+    ("DARSA_T_WRITE = 0.154\n", "not a define"),
+])
+def test_a_missing_or_garbled_timing_file_fails(text, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.stale_defines(text, model.timing_file("tt", TIMING_TT))
+
+
 def test_run_deck_takes_blocks_from_signoff():
     text = model.deck(ROOT / "benches/model_read.sp", "/run/header.spice", "/run/cells.spice", {"stored": 1})
     lines = text.splitlines()
