@@ -7,12 +7,14 @@ mkdir -p "$out"
 # COMPILE
 # The timing file defines what the model reads, so it goes first. Files without a
 # timescale of their own get the bench's.
-sources=(rtl/timing/tt.svh rtl/darsa_model.sv rtl/darsa_bist.sv benches/bist_tb.sv)
+# The controller's clock gate is the kit's cell, taken from the kit's functional models.
+cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+sources=(rtl/timing/tt.svh rtl/darsa_model.sv rtl/darsa_bist.sv benches/bist_tb.sv "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v")
 for source in "${sources[@]}"; do
     [ -f "$source" ] || { echo "bist: missing $source"; exit 1; }
 done
 echo "+timescale+1ns/1ps" >"$out/bist.cmd"
-iverilog -g2012 -Wall -Wno-timescale -c "$out/bist.cmd" -o "$out/bist_tb.vvp" "${sources[@]}" \
+iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -c "$out/bist.cmd" -o "$out/bist_tb.vvp" "${sources[@]}" \
     >"$out/compile.log" 2>&1 || { cat "$out/compile.log"; echo "bist: compile failed"; exit 1; }
 
 # SIMULATE

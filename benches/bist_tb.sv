@@ -201,6 +201,23 @@ module bist_tb;
         end
     end
 
+    // GATED CLOCK
+    // Every pulse of the controller's gated clock must last the whole clock-high phase, and
+    // none may start while BIST_START is low.
+    realtime gated_rise;
+    logic    gated_high = 1'b0;
+    int      runt_pulses = 0, idle_edges = 0;
+
+    always @(bist.gated_clock)
+        if (bist.gated_clock === 1'b1) begin
+            gated_rise = $realtime;
+            gated_high = 1'b1;
+            if (start !== 1'b1) idle_edges++;
+        end else if (gated_high) begin
+            gated_high = 1'b0;
+            if ($realtime - gated_rise < PERIOD / 2 - 0.01) runt_pulses++;
+        end
+
     // CHECKS
     string notes;
     int    case_failures;
@@ -374,6 +391,12 @@ module bist_tb;
         @(posedge clk);
         check(^direct_q === 1'bx, $sformatf("late address read gave %h, unknown expected", direct_q));
         end_case("late_address");
+
+        // BIST_START rose in clock-high in every fault case and fell there in every stop
+        begin_case();
+        check(runt_pulses == 0, $sformatf("%0d gated clock pulses shorter than the clock-high phase", runt_pulses));
+        check(idle_edges == 0, $sformatf("%0d gated clock edges while BIST_START was low", idle_edges));
+        end_case("gated_clock");
 
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);

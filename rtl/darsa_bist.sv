@@ -24,11 +24,19 @@ module darsa_bist (
     logic [3:0] check_address;
     logic       check_data;
 
+    // CLOCK GATE
+    // The kit's latch-based gate passes CLK only while BIST_START is high, so an idle controller
+    // draws no clock power. Its latch is closed while CLK is high, so BIST_START rising then
+    // gives no runt pulse.
+    logic gated_clock;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(BIST_START), .GCLK(gated_clock));
+
     // RESET SYNCHRONISER
     // Every flop is cleared while BIST_START is low. Only start_sync[0] takes the release as
     // data, and every other flop holds its cleared value until the synchroniser has passed the
     // release on, so the release needs no timing.
-    always_ff @(posedge CLK or negedge BIST_START)
+    always_ff @(posedge gated_clock or negedge BIST_START)
         if (!BIST_START) start_sync <= 2'b00;
         else             start_sync <= {start_sync[0], 1'b1};
 
@@ -65,7 +73,7 @@ module darsa_bist (
 
     // TEST PORT
     // On a read TD carries the expected bit, which the core ignores and the compare uses.
-    always_ff @(posedge CLK or negedge BIST_START)
+    always_ff @(posedge gated_clock or negedge BIST_START)
         if (!BIST_START) begin
             element <= 3'd0;
             second  <= 1'b0;
@@ -102,7 +110,7 @@ module darsa_bist (
 
     assign miscompare = check_read && (Q != {16{check_data}});
 
-    always_ff @(posedge CLK or negedge BIST_START)
+    always_ff @(posedge gated_clock or negedge BIST_START)
         if (!BIST_START) begin
             check_read    <= 1'b0;
             check_address <= 4'd0;
