@@ -32,20 +32,26 @@ $(CORE_BENCHES) &: benches/gen_core_benches.py
 	python3 benches/gen_core_benches.py
 
 # LAYOUT
-# Magic draws the column from its Tcl scripts in build/layout. A Tcl error leaves no GDS,
+# Magic draws the column and the replica column from their Tcl scripts in build/layout. A Tcl error leaves no GDS,
 # so the recipe checks for one. make layout-CELL draws one leaf cell alone, such as
 # layout-sense_amp or layout-bitcell_array.
 LEAVES := bitcell precharge write_driver sense_amp
 LAYOUT_SOURCES := layout/floorplan.tcl $(LEAVES:%=layout/%.tcl)
 
 .PHONY: layout
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/replica_column.gds
 
 build/layout/column.gds: layout/column.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/column.tcl </dev/null >column.log 2>&1
 	@test -s $@ || { tail -20 build/layout/column.log; echo "magic wrote no $@"; exit 1; }
+
+build/layout/replica_column.gds: layout/replica_column.tcl $(LAYOUT_SOURCES)
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/replica_column.tcl </dev/null >replica_column.log 2>&1
+	@test -s $@ || { tail -20 build/layout/replica_column.log; echo "magic wrote no $@"; exit 1; }
 
 layout-%: layout/column.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/layout

@@ -24,32 +24,6 @@ draw_precharge
 draw_write_driver
 draw_sense_amp
 
-# Paint a shape in the column's own cell and label it, so that every port and
-# probed net has a label on metal in the top cell.
-proc pin {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-    label $name c $layer
-}
-
-proc place {cell instance y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent 0 ${y}um
-    identify $instance
-    select clear
-}
-
-# STACK
-# The sense amplifier, write driver and precharge abut. The precharge's n-well
-# stops 0.70 um below its top and the array's 0.155 um above its bottom, so a
-# 0.5 um gap keeps the two wells 1.27 um apart, and the tracks cross it.
-set y_sense 0.0
-set y_driver 12.22
-set y_precharge [expr {$y_driver + 17.10}]
-set y_gap [expr {$y_precharge + 3.94}]
-set y_array [expr {$y_gap + 0.50}]
-set height [expr {$y_array + 18.88}]
-
 cellname create column
 load column
 place sense_amp xsa $y_sense
