@@ -72,9 +72,12 @@ plots: all
 
 # SWEEPS
 # Records run outside CI. Each writes a generated page in doc/, failures included.
-.PHONY: write-vmin crossings
+.PHONY: write-vmin crossings replica-k
 write-vmin: all
 	python3 sweeps/write_vmin.py
+
+replica-k: all
+	python3 sweeps/replica_k.py
 
 crossings: all
 	-signoff run sweeps/crossings.toml --only spec

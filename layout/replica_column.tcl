@@ -9,7 +9,7 @@ units microns
 # REPLICA ROWS
 # The cells of rows 0 to k - 1 are tied and switched by RWL. REPLICA_K draws
 # another k, as the sweep that chose k does.
-set replica_k 2
+set replica_k 4
 if {[info exists env(REPLICA_K)]} { set replica_k $env(REPLICA_K) }
 set replica_rows {}
 for {set row 0} {$row < $replica_k} {incr row} { lappend replica_rows $row }

@@ -3,10 +3,10 @@
 * REPLICA CELLS
 xc0 RBL WBL RWL VDD VSS replica_cell
 xc1 RBL WBL RWL VDD VSS replica_cell
+xc2 RBL WBL RWL VDD VSS replica_cell
+xc3 RBL WBL RWL VDD VSS replica_cell
 
 * IDLE CELLS
-xc2 RBL WBL VSS VDD VSS bitcell
-xc3 RBL WBL VSS VDD VSS bitcell
 xc4 RBL WBL VSS VDD VSS bitcell
 xc5 RBL WBL VSS VDD VSS bitcell
 xc6 RBL WBL VSS VDD VSS bitcell
