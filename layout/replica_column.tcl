@@ -27,9 +27,9 @@ proc draw_replica_cell {} {
 }
 
 # ARRAY
-# The column's array with tied cells in the replica rows. Every other
-# wordline is strapped on metal1 to the VSS pads at both edges, and the
-# replica wordlines meet on a metal2 strap in the empty q track.
+# The column's array with tied cells in the replica rows. The wordlines of
+# the other rows are strapped on metal1 to the VSS pads at both edges, and
+# the replica wordlines meet on a metal2 strap in the empty q track.
 proc draw_replica_array {rows} {
     set H $bitcell::h
     set T $bitcell::tap_h

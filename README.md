@@ -43,6 +43,23 @@ One column is drawn in Magic from Tcl scripts under the kit's ordinary logic rul
 
 `signoff/column.toml` checks the column alone: zero DRC errors in the KLayout and Magic decks, an LVS match (137 devices, 26 ports), and the NBL level of its own write, with its controls driven by transistors of the testbench. The column powers up with every wordline high so the background is written through the ports, then word 0 is written the other way with the kick while the fifteen other cells hold the state that the negative bitline disturbs, and every word is read back through Q. `signoff/darsa.toml` lists the column with its layout, so `macro`, `write`, `nbl`, `sense`, `standby` and `power` simulate its extracted netlist, while `snm`, `wm` and `disturb` keep the schematic bitcell.
 
+### The replica column
+
+The replica column will time the read and write edges in place of a fixed delay. It is drawn from the column's own leaves at the same 5.40 um pitch and 52.6 um height, and its sixteen cells hang on RBL (the BL side) and WBL (the BLB side). The cells of rows 0 to 3 are tied cells (`xschem/replica_cell`, the bitcell as drawn with Q held at VSS and QB at VDD by local interconnect), and their wordlines meet on a metal2 strap in the empty centre track as RWL. The twelve other cells have their wordlines strapped to VSS. The precharge, the sense amplifier (SAE held at VSS, Q left open) and the write driver give RBL and WBL the periphery load of BL and BLB. The write driver's D is held high and DB low, so WR discharges WBL through the driver's own stack, NBL node and kick, as a written bitline is discharged.
+
+| Port | Function |
+|---|---|
+| RWL | wordline of the four tied cells, which discharge RBL |
+| PCH_B | precharge and equaliser of RBL and WBL, active low |
+| WR, NBL_HOLD, NBL_KICK | the write driver's enable, footer and kick, which discharge WBL |
+| RBL | read replica bitline |
+| WBL | write replica bitline |
+| VDD, VSS | supply |
+
+The number of tied cells was chosen with `make replica-k`, which draws and extracts the replica column for k = 1 to 4 and reads word 0 of the column slice beside it, with RWL driven from the same decoder lines as WL0 and loaded like it (`doc/replica_k.rst`). A first-cut detector, a skewed inverter with a 3.0/0.15 um PMOS and a 0.42/0.15 um NMOS driving one of our inverters, trips with the read column split by 397 mV at tt, 359 mV at fs_cold and 407 mV at ss_cold for k = 4. Fewer cells give a larger split, so k = 4 is the closest to the 150 to 190 mV aimed at. It is 0.43 to 0.69 ns ahead of the timer's SAE at these corners.
+
+`signoff/replica_column.toml` checks the replica column alone: zero DRC errors in both decks, an LVS match (137 devices, 9 ports), and the RBL fall time from RWL at 50% to RBL at half the supply, with the controls driven by transistors of the testbench and each replica bitline loaded by a detector. RWL must stay low while WR is high. Otherwise the discharged RBL turns on the write driver's keeper on WBL, and WBL settles 20 to 50 mV above ground instead of going below it. Every horizontal line of the replica column crosses its edges as in the column, so it cannot abut column 15, where its tied wordlines would short the array's wordlines to VSS.
+
 ## The timed model and the controller
 
 `rtl/darsa_model.sv` is a timed SystemVerilog model of `darsa_core` for logic simulation. Its delays (clock to wordline, wordline to SAE, SAE to Q, wordline to storage-node crossing) and its NBL depth come from one corner's file in `rtl/timing/`, which the `model` bench writes from block simulations at that corner: reads of a 0 and a 1 and one write on the column slice with the extracted column. The model's access time is the sum of the three read delays. The bench then runs the model in Icarus and reads one word of the whole core on transistors, and prints the difference between the two access times (`access_error_pct`). An access that breaks the 2 ns setup or the 0.1 ns hold, or sees an unknown input, gives an unknown result, as the datasheet describes. `make model-timing` runs the bench at the five corners and copies each corner's file to `rtl/timing/`, where it is committed as generated. The committed files are the same, byte for byte, as those that the model bench wrote in the CI run named under Results.
@@ -132,8 +149,9 @@ The column is drawn, checked and simulated alone with:
 
     make layout
     signoff run signoff/column.toml
+    signoff run signoff/replica_column.toml
 
-The records outside CI run with `make crossings` and `make write-vmin` (about 30 minutes each on 8 cores), each writing its page in `doc/`. `make model-timing` renews the committed timing files of the model (about 4 CPU-minutes), and `make plots` the datasheet's plots (about 20 CPU-minutes, mostly the 200-seed write run, and it reads the runs that `make model-timing` leaves in `build/model`).
+The records outside CI run with `make crossings` and `make write-vmin` (about 30 minutes each on 8 cores) and `make replica-k` (about a minute on 2 cores), each writing its page in `doc/`. `make model-timing` renews the committed timing files of the model (about 4 CPU-minutes), and `make plots` the datasheet's plots (about 20 CPU-minutes, mostly the 200-seed write run, and it reads the runs that `make model-timing` leaves in `build/model`).
 
 CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints the pending list and runs `signoff run` on `signoff/column.toml` and then on `signoff/darsa.toml`, and prints its own wall and CPU time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, and is not a sign-off.
 
@@ -162,10 +180,10 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 | `spice/` | `column`, `decoder`, `darsa_core` and `darsa` as SPICE subcircuits, with estimated loads of the wires outside the drawn column |
 | `rtl/` | the timed model, the March C- controller, and the model's timing files for each corner (generated by `benches/model.py`) |
 | `flow/` | the controller's flow configuration, constraints, flow and timing scripts, and the conversion of its netlist to SPICE |
-| `layout/` | the column's Magic Tcl scripts, one a leaf, the floorplan of shared tracks, and the picture's script |
+| `layout/` | the Magic Tcl scripts of the column and the replica column, one a leaf, the floorplan of shared tracks, and the picture's script |
 | `benches/` | ngspice testbenches, the model bench (`model.py` with its slice decks and Icarus testbench) and the controller's testbench; `gen_core_benches.py` writes `macro.sp`, `standby.sp`, `power.sp`, `march.sp`, `column_nbl.sp` and `model_core.sp` |
-| `sweeps/` | the records run outside CI: the crossings' configuration and the write supply floor, each with the script that writes its page, the datasheet's plots and its table of figures |
+| `sweeps/` | the records run outside CI: the crossings' configuration, the write supply floor and the replica column's k, each with the script that writes its page, the datasheet's plots and its table of figures |
 | `darsa/` | the butterfly (largest-square) measurement |
-| `signoff/` | the sign-off configurations (`darsa.toml`, `column.toml`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`darsa.toml`, `column.toml`, `replica_column.toml`), the locked limits and the pending list |
 | `doc/` | the datasheet with its plots and generated table, design review, design notes, the generated records of the crossings and the supply floor, and the column's picture |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
