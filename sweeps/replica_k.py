@@ -1,6 +1,8 @@
+import math
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 
 CORNERS = ["tt", "fs_cold", "ss_cold"]
@@ -8,6 +10,9 @@ CORNERS = ["tt", "fs_cold", "ss_cold"]
 RWL_LOADS = {1: "47.9f", 2: "46.0f", 3: "42.6f", 4: "40.7f"}
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")]
+CHOSEN = 4
+SAMPLES = 50
+OFFSET_SIGMA_MV = 22.0  # the sense amplifier's offset, taken as given
 FIGURES = ["split_mv", "wl_det_ns", "wl_aim_ns", "wl_sae_ns", "rbl_trip_mv"]
 BUILD = pathlib.Path("build/replica_k")
 OUTPUT = pathlib.Path("doc/replica_k.rst")
@@ -35,21 +40,43 @@ def draw(k):
     (folder / "replica_column.spice").write_text("".join(lines))
 
 
+def simulate(k, corners, out, samples=0):
+    command = ["signoff", "sim", "sweeps/replica_k.toml", "replica_k", "-D", f"k={k}",
+               "--corner", ",".join(corners), "--at", f"rwl_load={RWL_LOADS[k]}",
+               "--samples", str(samples), "-j", "2", "--out", str(out)]
+    subprocess.run(command, check=False, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def figure(log, name):
+    text = log.read_text() if log.is_file() else ""
+    match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    return float(match.group(1)) if match else None
+
+
 def run(k):
     out = BUILD / f"run_k{k}"
-    command = ["signoff", "sim", "sweeps/replica_k.toml", "replica_k", "-D", f"k={k}",
-               "--corner", ",".join(CORNERS), "--at", f"rwl_load={RWL_LOADS[k]}",
-               "-j", "2", "--out", str(out)]
-    subprocess.run(command, check=False, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    simulate(k, CORNERS, out)
     found = {}
     for corner in CORNERS:
-        found[corner] = {}
         log = out / "spec" / "replica_k" / f"{corner}_rwl_load_{RWL_LOADS[k]}" / "run.log"
-        text = log.read_text() if log.is_file() else ""
-        for name in FIGURES:
-            match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
-            found[corner][name] = float(match.group(1)) if match else None
+        found[corner] = {name: figure(log, name) for name in FIGURES}
     return found
+
+
+# Split at the trip over seeds, and the margin of the split less the amplifier's offset
+def mismatch(k, corner):
+    out = BUILD / f"mismatch_{corner}"
+    simulate(k, [corner], out, SAMPLES)
+    splits = []
+    for sample in range(1, SAMPLES + 1):
+        log = out / "spec" / "replica_k" / f"{corner}_rwl_load_{RWL_LOADS[k]}_sample_{sample}" / "run.log"
+        splits.append(figure(log, "split_mv"))
+    if None in splits:
+        return None
+    mean = statistics.mean(splits)
+    sigma = statistics.stdev(splits)
+    margin = mean - 4 * math.hypot(sigma, OFFSET_SIGMA_MV)
+    return mean, sigma, min(splits), margin
 
 
 def main():
@@ -57,6 +84,7 @@ def main():
     for k in RWL_LOADS:
         draw(k)
         results[k] = run(k)
+    spread = {corner: mismatch(CHOSEN, corner) for corner in ["fs_cold", "ss_cold"]}
 
     lines = ["Replica cells and the detector's trip",
              "=====================================",
@@ -80,7 +108,20 @@ def main():
                      for name in FIGURES]
             lines.append(f"{k:<3}  {corner:<7}  {cells[0]:<10}  {cells[1]:<11}  {cells[2]:<11}  "
                          f"{cells[3]:<11}  {cells[4]}")
-    lines += ["===  =======  ==========  ===========  ===========  ===========  ============", ""]
+    lines += ["===  =======  ==========  ===========  ===========  ===========  ============", "",
+              f"For k = {CHOSEN} the same bench ran {SAMPLES} seeds of mismatch at the cold corners. The",
+              "margin is the mean of the split less the amplifier's offset, minus four sigma of it,",
+              f"with the offset's mean taken as zero and its sigma as {OFFSET_SIGMA_MV:.0f} mV, not simulated here.",
+              "",
+              "=======  =========  ==========  ==========  ===========",
+              "Corner   Mean (mV)  Sigma (mV)  Least (mV)  Margin (mV)",
+              "=======  =========  ==========  ==========  ==========="]
+    for corner, figures in spread.items():
+        if figures is None:
+            lines.append(f"{corner:<7}  no value")
+        else:
+            lines.append(f"{corner:<7}  " + "  ".join(f"{value:<9.0f}" for value in figures).rstrip())
+    lines += ["=======  =========  ==========  ==========  ===========", ""]
     OUTPUT.write_text("\n".join(lines))
 
 
