@@ -56,7 +56,7 @@ The replica column will time the read and write edges in place of a fixed delay.
 | WBL | write replica bitline |
 | VDD, VSS | supply |
 
-The number of tied cells was chosen with `make replica-k`, which draws and extracts the replica column for k = 1 to 4 and reads word 0 of the column slice beside it, with RWL driven from the same decoder lines as WL0 and loaded like it (`doc/replica_k.rst`). A first-cut detector, a skewed inverter with a 3.0/0.15 um PMOS and a 0.42/0.15 um NMOS driving one of our inverters, trips with the read column split by 397 mV at tt, 359 mV at fs_cold and 407 mV at ss_cold for k = 4. Fewer cells give a larger split, so k = 4 is the closest to the 150 to 190 mV aimed at, and the trip is still 0.43 to 0.69 ns ahead of the timer's SAE at these corners. The larger split is needed, because over 50 seeds of mismatch its sigma is 62 mV at fs_cold and 76 mV at ss_cold (the read cell's current against the four replica cells and the detector), and the mean less four sigma of the split less the amplifier's offset is then 103 mV at both corners against the 50 mV aimed at.
+The number of tied cells was chosen with `make replica-k`, which draws and extracts the replica column for k = 1 to 4 and reads word 0 of the column slice beside it, with RWL driven from the same decoder lines as WL0 and loaded like it (`doc/replica_k.rst`). A first-cut detector, a skewed inverter with a 3.0/0.15 um PMOS and a 0.42/0.15 um NMOS driving one of our inverters, trips with the read column split by 397 mV at tt, 359 mV at fs_cold and 407 mV at ss_cold for k = 4. Fewer cells give a larger split, so k = 4 is the closest to the 150 to 190 mV aimed at, and the trip is still 0.43 to 0.69 ns ahead of the timer's SAE at these corners. The larger split is needed, because over 50 seeds of mismatch its sigma is 62 mV at fs_cold and 76 mV at ss_cold, and the mean less four sigma of the split less the amplifier's offset is then 103 mV at both corners against the 50 mV aimed at.
 
 `signoff/replica_column.toml` checks the replica column alone: zero DRC errors in both decks, an LVS match (137 devices, 9 ports), and the RBL fall time from RWL at 50% to RBL at half the supply, with the controls driven by transistors of the testbench and each replica bitline loaded by a detector. RWL must stay low while WR is high. Otherwise the discharged RBL turns on the write driver's keeper on WBL, and WBL settles 20 to 50 mV above ground instead of going below it. Every horizontal line of the replica column crosses its edges as in the column, so it cannot abut column 15, where its tied wordlines would short the array's wordlines to VSS.
 
