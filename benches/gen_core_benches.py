@@ -192,7 +192,7 @@ def macro():
     lines += cell_states(lambda word, bit: level(1 - checker(word, bit)))
     lines += latch_states(lambda bit: level(1 - checker(0, bit)))
 
-    saved = ["clk", "xcore.wl1", "xcore.nbl_kick"] + [f"q{b}" for b in range(BITS)]
+    saved = ["clk", "xcore.pch_b", "xcore.nbl_kick"] + [f"xcore.wl{w}" for w in range(WORDS)] + [f"q{b}" for b in range(BITS)]
     saved += [f"xcore.xcol{b}.xc{w}_q" for w in range(WORDS) for b in range(BITS)]
     lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in saved), TRAN % end]
 
@@ -243,6 +243,21 @@ def macro():
                                  f"targ v(q{bit}) val='vdd/2' td={edge(cycle, first):.3f}n cross=1") for cycle, bit in access)
     lines += measures
     lines += [f".meas tran t_access_ns param='{running}*1e9'",
+              "",
+              "* PRECHARGE BEFORE THE WORDLINE",
+              "* PCH_B at 90% to the selected wordline at 10% in every access; the shortest lead counts."]
+    running = None
+    for cycle, (operation, word, data) in enumerate(cycles):
+        start = edge(cycle, first) - 1
+        lines += [f".meas tran tp_c{cycle} when v(xcore.pch_b)='0.9*vdd' rise=1 td={start:.3f}n",
+                  f".meas tran tw_c{cycle} when v(xcore.wl{word})='0.1*vdd' rise=1 td={start:.3f}n",
+                  f".meas tran lead_c{cycle} param='tw_c{cycle} - tp_c{cycle}'"]
+        if running:
+            lines.append(f".meas tran lead_min_c{cycle} param='min({running}, lead_c{cycle})'")
+            running = f"lead_min_c{cycle}"
+        else:
+            running = f"lead_c{cycle}"
+    lines += [f".meas tran pch_lead_ns param='{running}*1e9'",
               "",
               "* KICK DELAY",
               "* Wordline 1 at 50% to NBL_KICK at 50% in the write of word 1, in seconds. With NBL_DIS high",

@@ -152,3 +152,25 @@ Controller's cells add a gigabyte to a run
 ------------------------------------------
 
 With the controller's flow netlist beside the core, a ``standby`` run at ff_hot held 3.8 GB against 2.6 GB for ``darsa_core`` alone (``signoff sim`` with ``/usr/bin/time``), and the ``march`` run at tt reported 3.7 GB. The controller is about 160 kit cells, and each transistor costs ngspice about 0.85 MB with the kit's models, as the core's do. signoff starts the five ``standby`` runs and the ``power`` run side by side, and six such runs would not fit in 23 GB, so ``.ci/run`` now allows 3.9 GB a run when it sets the number of parallel runs (five on a 24 GB machine, against eight before).
+
+
+Precharge released late once WL_EN stopped waiting for it
+---------------------------------------------------------
+
+WL_EN was gated by PCH_B, CLKD and CEN, so the wordline could never rise into a bitline still under precharge, but it also waited for the slow PCH_B edge. With PCH_B taken out of that gate, ``macro`` at tt put PCH_B at 90% only 39 ps before the selected wordline reached 10%, and a scratch slice bench gave 50 ps at ff_hot, where the wordline path is quickest against the 16 precharge gates. PCH_B's pull-up is now 8 um wide instead of 4 um, and the NMOS of the CLKB inverter, whose fall releases it, 2 um instead of 1 um. ``macro`` then reads a lead of 185 ps at tt and 137 ps at ff_hot (pattern 1 and pattern 0), and the access time at tt moved from 1.752 to 1.723 ns.
+
+Detector trip limited by its own output
+---------------------------------------
+
+In the replica column's k sweep (``make replica-k``) a detector NMOS of 0.42/2.0 um gave a 528 mV split of the read column at fs_cold with k = 4, against 404 mV with L = 0.15 um. The long gate loaded RBL, and the trip was set by how fast the output rose rather than by its threshold. The detector is now a 3.0/0.15 um PMOS over a minimum NMOS. Wider PMOS only added load (359, 364 and 372 mV for 3, 6 and 8 um).
+
+Replica wordline late against the far column
+--------------------------------------------
+
+The first k sweep loaded RWL with WL0's 48 fF, but the four tied cells and their strap add 7.3 fF over one cell, so RWL arrived 24 ps after WL0 at fs_cold and the split at the trip read 547 mV. The sweep now subtracts the replica's own load for each k, and RWL then follows WL0 within 2.2 ps at every corner run.
+
+Write replica held up by RWL
+----------------------------
+
+With RWL high during a write, WBL stopped at +50 mV at tt and +27 mV at ss_cold, and took 3.8 ns to reach 10% of the supply at tt. The discharged RBL turns on the write driver's keeper on the WBL side, against its own pull-down. Leaving QB of the tied cells free gave the same result in a schematic check, so the tie stays, and the control block must keep RWL low while WR is high.
+
