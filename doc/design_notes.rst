@@ -174,3 +174,8 @@ Write replica held up by RWL
 
 With RWL high during a write, WBL stopped at +50 mV at tt and +27 mV at ss_cold, and took 3.8 ns to reach 10% of the supply at tt. The discharged RBL turns on the write driver's keeper on the WBL side, against its own pull-down. Leaving QB of the tied cells free gave the same result in a schematic check, so the tie stays, and the control block must keep RWL low while WR is high.
 
+Clock-stop bench wrote in its read cycle
+----------------------------------------
+
+The first ``stop`` bench changed WEN and D 1 ns after the edge of the read that follows the 1 us stop, as the core benches do. The slice has no input registers, so at sf_hot the control block saw the write mid-cycle, SAE barely rose and word 0 was written with 1 inside the read, which the bench counted as a wrong read. WEN and D now change 2 ns after the clock falls, and both reads are correct at sf_hot and ff_hot, with the bitlines within 0.01 mV of the supply during each stop.
+
