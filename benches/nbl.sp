@@ -100,6 +100,19 @@ echo "nbl_step_mv = $&nbl_step_mv"
 echo "ratio_mv = $&ratio_mv"
 echo "ratio_error_pct = $&ratio_error_pct"
 
+* FOOTER RELEASE
+* The written bitline's level as the footer lets the NBL node go (NBL_HOLD at half the supply)
+* and as the wordline starts to rise (10% of the supply).
+let tenth = v(vdd)[0]/10
+meas tran t_release when v(nbl_hold)=$&half fall=1
+meas tran t_wl_start when v(wl0)=$&tenth rise=1
+meas tran bl_release find v(xcol.bl) at=$&t_release
+meas tran bl_wl_start find v(xcol.bl) at=$&t_wl_start
+let bl_release_mv = bl_release*1e3
+let bl_wl_start_mv = bl_wl_start*1e3
+echo "bl_release_mv = $&bl_release_mv"
+echo "bl_wl_start_mv = $&bl_wl_start_mv"
+
 * DISTURB
 * Each of the fifteen unselected cells must still hold 1 at the end of the cycle.
 meas tran q1 find v(xcol.xc1_q) at=19.9n

@@ -154,10 +154,10 @@ Controller's cells add a gigabyte to a run
 With the controller's flow netlist beside the core, a ``standby`` run at ff_hot held 3.8 GB against 2.6 GB for ``darsa_core`` alone (``signoff sim`` with ``/usr/bin/time``), and the ``march`` run at tt reported 3.7 GB. The controller is about 160 kit cells, and each transistor costs ngspice about 0.85 MB with the kit's models, as the core's do. signoff starts the five ``standby`` runs and the ``power`` run side by side, and six such runs would not fit in 23 GB, so ``.ci/run`` now allows 3.9 GB a run when it sets the number of parallel runs (five on a 24 GB machine, against eight before).
 
 
-Precharge released late once WL_EN stopped waiting for it
----------------------------------------------------------
+WL_EN without PCH_B put the kick late
+-------------------------------------
 
-WL_EN was gated by PCH_B, CLKD and CEN, so the wordline could never rise into a bitline still under precharge, but it also waited for the slow PCH_B edge. With PCH_B taken out of that gate, ``macro`` at tt put PCH_B at 90% only 39 ps before the selected wordline reached 10%, and a scratch slice bench gave 50 ps at ff_hot, where the wordline path is quickest against the 16 precharge gates. PCH_B's pull-up is now 8 um wide instead of 4 um, and the NMOS of the CLKB inverter, whose fall releases it, 2 um instead of 1 um. ``macro`` then reads a lead of 185 ps at tt and 137 ps at ff_hot (pattern 1 and pattern 0), and the access time at tt moved from 1.752 to 1.723 ns.
+We took PCH_B out of the WL_EN gate, which was NAND3(PCH_B, CLKD, CENB). In ``macro`` at tt PCH_B then reached 90% only 39 ps before the selected wordline reached 10%, and a scratch slice bench gave 50 ps at ff_hot. A PCH_B pull-up of 8 um instead of 4 um and a CLKB pull-down of 2 um instead of 1 um restored 185 ps at tt and 137 ps at ff_hot in ``macro``, and the slice's clock to wordline fell from 749 to 559 ps at tt and from 1554 to 1145 ps at ss_cold. The access time barely moved (1.752 to 1.723 ns at tt), because SAE still comes from the timer. The NBL kick comes from the timer too, so the wordline now led it by more: ``write`` with 10 seeds at 1.5 V read a wordline-to-kick delay of 0.63 to 0.79 ns at ss_cold and sf_hot against the 0.5 ns bound of ``kick_delay``. We put the control block back as it was. PCH_B leaves the WL_EN gate together with the replica timing, which starts the kick and SAE from the replicas rather than from the clock.
 
 Detector trip limited by its own output
 ---------------------------------------
