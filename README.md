@@ -64,7 +64,7 @@ The number of tied cells was chosen with `make replica-k`, which draws and extra
 
 `rtl/darsa_model.sv` is a timed SystemVerilog model of `darsa_core` for logic simulation. Its delays (clock to wordline, wordline to SAE, SAE to Q, wordline to storage-node crossing) and its NBL depth come from one corner's file in `rtl/timing/`, which the `model` bench writes from block simulations at that corner: reads of a 0 and a 1 and one write on the column slice with the extracted column. The model's access time is the sum of the three read delays. The bench then runs the model in Icarus and reads one word of the whole core on transistors, and prints the difference between the two access times (`access_error_pct`). An access that breaks the 2 ns setup or the 0.1 ns hold, or sees an unknown input, gives an unknown result, as the datasheet describes. `make model-timing` runs the bench at the five corners and copies each corner's file to `rtl/timing/`, where it is committed as generated. The committed files are the same, byte for byte, as those that the model bench wrote in the CI run named under Results.
 
-`rtl/darsa_bist.sv` is the March C- controller. It drives the core's test port, compares every read on all sixteen bits and reports BIST_DONE, BIST_FAIL and the first failing address. `benches/bist_tb.sv` is its self-checking testbench around the model, with a fault-free run, stuck-at, transition, address-decoder and coupling faults forced into the model's array from the testbench, a late-address case, and a reset test with the clock held low that counts every unknown output bit. `flow/run.sh` takes the controller through the PDK's stock OpenROAD flow for sky130hd at 50 MHz, times it at the slow and fast corners with a 5% derate, and `make bist-netlist` converts the routed netlist to a SPICE subcircuit on the kit's cells (`flow/to_spice.py`). `spice/darsa.spice` places that netlist beside `darsa_core`, and `standby`, `power` and `march` simulate the whole macro with it. `march` raises BIST_START at tt and runs the first March C- element and nine addresses of the next on transistors, checking the addressed word after each write and that BIST_FAIL stays low.
+`rtl/darsa_bist.sv` is the March C- controller. It drives the core's test port, compares every read on all sixteen bits and reports BIST_DONE, BIST_FAIL and the first failing address. `benches/bist_tb.sv` is its self-checking testbench around the model, with a fault-free run, stuck-at, transition, address-decoder and coupling faults forced into the model's array from the testbench, a late-address case, and a reset test with the clock held low that counts every unknown output bit. `flow/run.sh` takes the controller through the PDK's stock OpenROAD flow for sky130hd at 50 MHz, times it at the slow and fast corners with a 5% derate, and `make bist-netlist` converts the routed netlist to a SPICE subcircuit on the kit's cells (`flow/to_spice.py`). The `bist` bench runs the testbench a second time with that routed netlist in place of the RTL, on the kit's functional cell models with a 10 ps clock-to-Q on every flop, and marks the case lines of this run with `gate`. Both runs add up in the bench's two figures, and a missing netlist fails the bench. `spice/darsa.spice` places that netlist beside `darsa_core`, and `standby`, `power` and `march` simulate the whole macro with it. `march` raises BIST_START at tt and runs the first March C- element and nine addresses of the next on transistors, checking the addressed word after each write and that BIST_FAIL stays low.
 
 The datasheet is `doc/datasheet.rst`. Its table of figures by corner, `doc/datasheet_figures.rst`, is written by `sweeps/datasheet_table.py` from a CI run's values, and its plots by `make plots` (`sweeps/plots.py`) from bench runs of their own.
 
