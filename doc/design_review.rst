@@ -255,3 +255,92 @@ against the built netlists. The table keeps the findings that this part of the w
        time that path against the hold (``set_output_delay -min -0.1``).
      - ``bist`` (fault-free run and a late-address case), and the flow's hold slack
        (``flow_hold_slack``)
+
+
+Review of the replica timing plan
+---------------------------------
+
+The plan to time the read and write edges from replicas of the bitline, and to land CI on a
+machine of two cores, was reviewed by reading and arithmetic before work started. Rows whose
+fix is not built yet are on the pending list and say so here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A precharge that ends by itself in clock-low closes the input registers (OPEN is
+       NOR(CLK, PCH_B, WR)) several ns before the setup window, and with the clock stopped the
+       bitlines and RBL float, so a common droop becomes a split and the RBL detector fires on
+       the first read after a stop of a microsecond at 105 C.
+     - high
+     - Precharge stays on while CLK is low. Only PCH_B leaves the WL_EN gate, and PCH_B must be
+       off before any wordline rises. Taking PCH_B out of the gate is held back until the
+       replicas time SAE and the kick (see the design notes), so WL_EN still waits for PCH_B.
+     - ``macro`` row ``precharge_lead`` (every access, every corner) and ``stop`` row
+       ``clock_stop_reads`` (a 0 and a 1 read after the clock stopped low for 1 us, sf_hot and
+       ff_hot)
+   * - R19
+     - At fs_cold and ss_cold the written bitline is still at +44 to +45 mV when the footer
+       opens, and a later start of the kick follows it almost mV for mV, so a start above
+       about +75 mV breaks the -100 mV floor.
+     - high
+     - The footer release, the kick and the wordline of a write wait for the write replica
+       (a copy of the write driver on WBL, drawn in the replica column). Not wired into the
+       control block yet.
+     - ``nbl`` rows ``footer_release_level``, ``wordline_start_level`` and
+       ``nbl_margin_fs_cold``, on the pending list until the write replica times the write
+   * - R20
+     - A copy of ``wl_driver`` from WL_EN gives RWL = NOT WL_EN, high in standby, and RWL at
+       the driver end leads column 15's wordline.
+     - high
+     - RWL comes from a copy of a row's NAND3 and ``wl_driver``, loaded like one wordline. The
+       k sweep (``make replica-k``) drives RWL this way from WL0's decoder lines, with its load
+       trimmed for the replica's own cells, and chose k = 4.
+     - ``doc/replica_k.rst`` (outside CI) and ``signoff/replica_column.toml`` row
+       ``rbl_fall_replica``; the sense rows on the far column with the replica in the same draw
+       wait for the replica's wiring
+   * - R21
+     - A self-timed write end would cut the assist-off writes first, and the clamped write time
+       of a seed that never writes would then pass the assist goal.
+     - high
+     - A write's wordline ends at the clock's fall, as today. ``write`` lets the clock fall and
+       reads ``writes`` after the wordline is down.
+     - ``write`` rows with the assist on and off, 200 seeds at fs_cold and ss_cold
+   * - R22
+     - CI took 225 to 283 CPU-minutes, 113 to 142 minutes on two cores against 120.
+     - high
+     - A table of each bench's run time in the README, costed rows, and the cost work in the
+       costliest benches. ``macro`` found no lever inside the 1% rule (see the pending list).
+     - The README's bench table, and ``ci_cost`` on the pending list while it does not fit
+   * - R23
+     - Noise near the RBL detector's trip could fire SAE twice.
+     - medium
+     - The detector's output is held until clock-low. Not built yet.
+     - Pending with the replica wiring
+   * - R24
+     - BIST_START rising in clock-high would give the controller a runt clock pulse through
+       a plain gate, and the idle controller's clock tree costs about 1.3 pJ a cycle.
+     - medium
+     - The controller's clock passes through the kit's latch-based clock gate enabled by
+       BIST_START.
+     - ``bist`` case ``gated_clock`` (no pulse shorter than the clock-high phase, none while
+       BIST_START is low), the reset case, ``march``, the flow's slack, and ``power``
+   * - R25
+     - The MIMs over the array put the full-swing KICK plate above the bitlines, about 90 mV a
+       fF at 1.95 V against 49 mV of room at sf_hot.
+     - medium
+     - For the array block. The MIMs stay in the column's periphery.
+     - Not yet applicable
+   * - R26
+     - The replica column's lines cross both of its edges, so abutted to column 15 its VSS-tied
+       wordlines would short the array's wordlines.
+     - high
+     - For the array block: a spacer, dummy column or cut lines between them.
+     - Pending with the array block
+
