@@ -18,6 +18,8 @@ xtim clkd sae_t kick_t ret_t vdd 0 timer
 * Word 0: one predecode line from A[1:0], the A[3:2] line held high by a buffer.
 xlow_nand a0 a1 low_b0 vdd 0 nand2
 xlow_inv low_b0 low0 vdd 0 inverter
+* LOW0: 3 NAND3 inputs x 2.9 fF + 10 fF, an estimate
+cl_low0 low0 0 19f
 xrow_nand low0 high0 wl_en row_b0 vdd 0 nand3
 xwl_driver0 row_b0 wl0 vdd 0 wl_driver
 
@@ -43,29 +45,4 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b
 xq_load q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_1
 cq_wire q 0 10f
 
-* LOADS OF THE OTHER 15 COLUMNS
-* Estimates, not extracted, of the columns that this slice leaves out. Each is 15 times one
-* column's gate charge on a full rise at tt, 1.8 V, plus that column's extracted wire on the line
-* (sum of the extracted column's capacitors on the net).
-* WL0: 15 x (1.05 fF of access gates + 2.13 fF of wire)
-cl_wl0 wl0 0 48f
-* PCH_B: 15 x (2.1 + 1.59 fF)
-cl_pch_b pch_b 0 55f
-* WR: 15 x (2.0 + 2.05 fF)
-cl_wr wr 0 61f
-* NBL_HOLD: 15 x (7.0 + 1.83 fF)
-cl_nbl_hold nbl_hold 0 132f
-* NBL_KICK: 15 x (2.8 + 1.93 fF)
-cl_nbl_kick nbl_kick 0 71f
-* SAE: 15 x (6.2 + 3.09 fF)
-cl_sae sae 0 139f
-* Estimates, not extracted, of the decoder and input wiring, which is not drawn.
-* WL_EN: 15 NAND3 inputs x 3.0 fF + 20 fF up the rows
-cl_wl_en wl_en 0 65f
-* LOW0: 3 NAND3 inputs x 2.9 fF + 10 fF
-cl_low0 low0 0 19f
-* OPEN: 23 input registers x 2.9 fF + 20 fF
-cl_open open 0 87f
-* D and DB: 30 um from the register
-cl_d d 0 5f
-cl_db db 0 5f
+.include slice_loads.spice

@@ -1,24 +1,43 @@
-* DARSA column write time, one write of word 0 through control, timer and a decoder row
+* DARSA column write time, word 0 written with the assist and again with NBL_DIS high
 .include ../spice/column.spice
-.include slice.spice
-.param nbl_dis=0 window=5n
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * INPUTS
-* One write cycle: CLK rises at 0.5 ns, write enabled, D = 0. NBL_DIS follows
-* the parameter, so the same draw can be written with the assist off. The run
-* stops at the end of the window, 5 ns unless a supply sweep asks for the
-* whole clock-high phase.
-vclk clk_src 0 pwl 0 0 0.5n 0 0.6n {vdd}
-vcen cen_src 0 pwl 0 0
-vwen wen_src 0 pwl 0 0
-vnbl_dis nbl_dis_src 0 {vdd*nbl_dis}
+* One write cycle: CLK high from 0.5 to 10.5 ns, write enabled, D = 0. The
+* second run of the same draw raises NBL_DIS from the start.
+vclk clk_src 0 pwl 0 0 0.5n 0 0.6n {vdd} 10.5n {vdd} 10.6n 0
+vnbl_dis nbl_dis_src 0 dc 0
 vd d_src 0 pwl 0 0
 vdb db_src 0 pwl 0 {vdd}
-vassist assist 0 {1-nbl_dis}
-vwindow window_end 0 pwl(0 0 {window} 0 {window+1p} 1)
+* Test source, connected to nothing: it marks the end of the clock-high phase for the stop.
+vlate late 0 pwl 0 0 11n 0 11.01n 1
+
+* INPUT BUFFERS
+* CEN, WEN and the address never move in this bench, so their pins are tied
+* and their buffers left out.
+xbuf_clk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbuf_nbl_dis nbl_dis_src 0 0 vdd vdd nbl_dis sky130_fd_sc_hd__buf_2
+xbuf_d d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+xbuf_db db_src 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
+
+* CONTROL AND TIMER
+xctl clk 0 0 nbl_dis sae_t kick_t ret_t clkd pch_b wl_en sae wr nbl_hold nbl_kick open vdd 0 control
+xtim clkd sae_t kick_t ret_t vdd 0 timer
+
+* DECODER ROW
+* Both predecode lines of word 0 are held high by the supply.
+xrow_nand vdd vdd wl_en row_b0 vdd 0 nand3
+xwl_driver0 row_b0 wl0 vdd 0 wl_driver
+
+* COLUMN
+* The fifteen idle wordlines are tied low in place of their drivers, which only hold them there.
+xcol wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b wr d db nbl_hold nbl_kick sae q vdd 0 column
+xq_load q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_1
+cq_wire q 0 10f
+
+.include slice_loads.spice
 
 * INITIAL STATE
 * Every cell holds 1, so the selected cell is written against its state and
@@ -41,36 +60,69 @@ vwindow window_end 0 pwl(0 0 {window} 0 {window+1p} 1)
 .ic v(xcol.xc15_q)={vdd} v(xcol.xc15_qb)=0
 .ic v(xcol.xsa_qi)=0 v(xcol.xsa_qn)={vdd}
 
+* With the default tolerances a 1 ns step ceiling moved the kick delay by up to 11%
+* against 5 ps steps. These keep every figure within 0.4% of that run at a third of its cost.
+.option chgtol=1e-15 trtol=1
+
 .control
 set num_threads=1
-save v(vdd) v(window_end) v(wl0) v(nbl_kick) v(xcol.xc0_q) v(xcol.xc0_qb) v(assist)
-stop when v(window_end) > 0.5
-tran 10p 20n
+save v(vdd) v(late) v(wl0) v(nbl_kick) v(xcol.bl) v(xcol.nbl) v(xcol.xc0_q) v(xcol.xc0_qb)
 
-* WRITE TIME
-* A cell that has not flipped by the end of the window counts as not written,
-* and its write time is clamped to the rest of the window after the wordline,
-* so it is counted in the yield and never voids the run.
-let half = v(vdd)[0]/2
+* Each run ends once the clock has fallen and the wordline is down, so a write
+* that the wordline's fall undoes is counted as not written.
+let supply = @vdd[dc]
+let floor = 0.02*supply
+stop when v(late) > 0.5 when v(wl0) < $&floor
+
+* WRITE WITH THE ASSIST
+tran 10p 40n 0 1n
+let half = supply/2
+let last = length(time) - 1
 meas tran t_wl when v(wl0)=$&half rise=1
-let q_end = v(xcol.xc0_q)[length(v(xcol.xc0_q)) - 1]
-let qb_end = v(xcol.xc0_qb)[length(v(xcol.xc0_qb)) - 1]
-let writes = q_end lt qb_end
+meas tran t_wl_fall when v(wl0)=$&half fall=1
+* A cell that has not flipped once the wordline is down is given the whole wordline pulse.
+let writes = v(xcol.xc0_q)[last] lt v(xcol.xc0_qb)[last]
 if writes
   meas tran t_cross when v(xcol.xc0_q)=v(xcol.xc0_qb) cross=1
 else
-  let t_cross = time[length(time) - 1]
+  let t_cross = t_wl_fall
 end
 let t_write_ns = (t_cross - t_wl)*1e9
+meas tran t_kick when v(nbl_kick)=$&half fall=1
+let t_kick_ns = (t_kick - t_wl)*1e9
+meas tran bl_low min v(xcol.bl) from=$&t_wl to=$&t_wl_fall
+meas tran nbl_low min v(xcol.nbl) from=$&t_wl to=$&t_wl_fall
+let bl_low_mv = bl_low*1e3
+let nbl_node_low_mv = nbl_low*1e3
 echo "writes = $&writes"
 echo "t_write_ns = $&t_write_ns"
+echo "t_kick_ns = $&t_kick_ns"
+echo "bl_low_mv = $&bl_low_mv"
+echo "nbl_node_low_mv = $&nbl_node_low_mv"
 
-* KICK DELAY
-* With the assist off NBL_KICK never falls, so there is no delay to measure.
-if v(assist)[0] gt 0.5
-  meas tran t_kick when v(nbl_kick)=$&half fall=1
-  let t_kick_ns = (t_kick - t_wl)*1e9
-  echo "t_kick_ns = $&t_kick_ns"
+* WRITE WITH NBL_DIS HIGH
+* The same draw again from the initial state, with the assist disabled at its pin.
+alter vnbl_dis dc = $&supply
+destroy all
+tran 10p 40n 0 1n
+let half = supply/2
+let last = length(time) - 1
+meas tran t_wl_off when v(wl0)=$&half rise=1
+meas tran t_wl_fall_off when v(wl0)=$&half fall=1
+let writes_off = v(xcol.xc0_q)[last] lt v(xcol.xc0_qb)[last]
+if writes_off
+  meas tran t_cross_off when v(xcol.xc0_q)=v(xcol.xc0_qb) cross=1
+else
+  let t_cross_off = t_wl_fall_off
 end
+let t_write_off_ns = (t_cross_off - t_wl_off)*1e9
+meas tran bl_low_off min v(xcol.bl) from=$&t_wl_off to=$&t_wl_fall_off
+meas tran nbl_low_off min v(xcol.nbl) from=$&t_wl_off to=$&t_wl_fall_off
+let bl_low_off_mv = bl_low_off*1e3
+let nbl_node_low_off_mv = nbl_low_off*1e3
+echo "writes_off = $&writes_off"
+echo "t_write_off_ns = $&t_write_off_ns"
+echo "bl_low_off_mv = $&bl_low_off_mv"
+echo "nbl_node_low_off_mv = $&nbl_node_low_off_mv"
 .endc
 .end

@@ -311,8 +311,8 @@ def plot_write_spread(rows, corners, run, output):
 
     entries = read_values(out)
     spreads = {}
-    for label, row, condition in (("assist on", "write_time", ""), ("assist off (NBL_DIS high)", "write_time_no_assist", " nbl_dis=1")):
-        found = figures(entries, row, rf"{corner}{condition} vdd={WRITE_SUPPLY:g} sample \d+")
+    for label, row in (("assist on", "write_time"), ("assist off (NBL_DIS high)", "write_time_no_assist")):
+        found = figures(entries, row, rf"{corner} vdd={WRITE_SUPPLY:g} sample \d+")
         seeds = {int(place.rsplit(" ", 1)[1]) for place in found}
         if seeds != set(range(1, SAMPLES + 1)):
             raise PlotError(f"{out}: row {row} has {len(found)} of the {SAMPLES} seeds")
