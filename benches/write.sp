@@ -61,7 +61,7 @@ cq_wire q 0 10f
 .ic v(xcol.xsa_qi)=0 v(xcol.xsa_qn)={vdd}
 
 * With the default tolerances a 1 ns step ceiling moved the kick delay by up to 11%
-* against 5 ps steps. These keep every figure within 0.4% of that run at a third of its cost.
+* against 5 ps steps. These keep every figure within 0.5% of that run at a third of its cost.
 .option chgtol=1e-15 trtol=1
 
 .control
