@@ -120,6 +120,7 @@ let input_b = 0
 let level_a = 0
 let level_b = 0
 let index = 0
+let failed = 0
 while high - low > 1
 
   * PROBE
@@ -128,6 +129,17 @@ while high - low > 1
   alter vforce_bl dc = $&level_bl
   alter vforce_blb dc = $&level_blb
   tran 20p $step_stop
+
+  * A stop condition met on the last point of a run leaves a pause pending,
+  * which ends the next run at time 0, so such a probe is run again.
+  if vecmax(time) < $origin
+    destroy all
+    tran 20p $step_stop
+  end
+  if vecmax(time) < $origin
+    let failed[0] = 1
+    break
+  end
   let difference = v(xcol.xsa_out_r) - v(xcol.xsa_out_l)
   let points = length(time)
   let decision[0] = difference[points - 1]
@@ -235,12 +247,16 @@ end
 * FIGURES
 let offset_mv = (low + high)/2
 let margin_mv = $split_mv - abs(offset_mv)
-if seen_high = 0 or seen_low = 0
-  echo "Error: the sense amplifier offset lies outside +-128 mV"
+if failed
+  echo "Error: a probe of the offset search ended before SAE"
 else
-  echo "split_mv = $split_mv"
-  echo "offset_mv = $&offset_mv"
-  echo "margin_mv = $&margin_mv"
+  if seen_high = 0 or seen_low = 0
+    echo "Error: the sense amplifier offset lies outside +-128 mV"
+  else
+    echo "split_mv = $split_mv"
+    echo "offset_mv = $&offset_mv"
+    echo "margin_mv = $&margin_mv"
+  end
 end
 .endc
 .end
