@@ -192,7 +192,7 @@ def macro():
     lines += cell_states(lambda word, bit: level(1 - checker(word, bit)))
     lines += latch_states(lambda bit: level(1 - checker(0, bit)))
 
-    saved = ["clk", "xcore.pch_b", "xcore.nbl_kick"] + [f"xcore.wl{w}" for w in range(WORDS)] + [f"q{b}" for b in range(BITS)]
+    saved = ["clk", "xcore.pch_b", "xcore.nbl_kick", "xcore.sae"] + [f"xcore.wl{w}" for w in range(WORDS)] + [f"q{b}" for b in range(BITS)]
     saved += [f"xcore.xcol{b}.xc{w}_q" for w in range(WORDS) for b in range(BITS)]
     lines += ["", "* ANALYSIS", ".save " + " ".join(f"v({node})" for node in saved), TRAN % end]
 
@@ -257,12 +257,16 @@ def macro():
             running = f"lead_min_c{cycle}"
         else:
             running = f"lead_c{cycle}"
+    read_one = order.index(("r", 1))
     lines += [f".meas tran pch_lead_ns param='{running}*1e9'",
               "",
-              "* KICK DELAY",
-              "* Wordline 1 at 50% to NBL_KICK at 50% in the write of word 1, in seconds. With NBL_DIS high",
-              "* there is no kick, and the measure gives no value.",
+              "* KICK AND SAE DELAYS",
+              "* Wordline 1 at 50% to NBL_KICK at 50% in the write of word 1, and to SAE at 50% in the read of",
+              "* word 1, in seconds, the delays that the column slice is held to. With NBL_DIS high there is no",
+              "* kick, and the kick's measure gives no value.",
               f".meas tran t_kick trig v(xcore.wl1) val='vdd/2' rise=1 targ v(xcore.nbl_kick) val='vdd/2' td={edge(1, first):.3f}n fall=1",
+              f".meas tran t_sae trig v(xcore.wl1) val='vdd/2' td={edge(read_one, first) - 1:.3f}n rise=1 "
+              f"targ v(xcore.sae) val='vdd/2' td={edge(read_one, first) - 1:.3f}n rise=1",
               ".end"]
     return lines
 

@@ -179,3 +179,13 @@ Clock-stop bench wrote in its read cycle
 
 The first ``stop`` bench changed WEN and D 1 ns after the edge of the read that follows the 1 us stop, as the core benches do. The slice has no input registers, so at sf_hot the control block saw the write mid-cycle, SAE barely rose and word 0 was written with 1 inside the read, which the bench counted as a wrong read. WEN and D now change 2 ns after the clock falls, and both reads are correct at sf_hot and ff_hot, with the bitlines within 0.01 mV of the supply during each stop.
 
+
+Write bench's assist-off runs folded in at a third of the cost
+--------------------------------------------------------------
+
+``write`` now writes each seed with the assist and then again with NBL_DIS high in one run, leaves out the idle wordline drivers and the buffers of inputs that never move, and runs through the whole clock-high phase with a 1 ns step ceiling. With the default tolerances that ceiling moved the write time by +2.6% (tt) and +4.7% with NBL_DIS high against the old bench, so the bench sets ``chgtol=1e-15 trtol=1``. Without mismatch (the run decks of ``signoff sim signoff/darsa.toml write --samples 20`` at tt and ss_cold, 1.5 V, rerun with ``MC_MM_SWITCH=0``) and with the old capacitor loads, the new bench read 0.2219 against 0.2213 ns (tt) and 0.2729 against 0.2729 ns (ss_cold) with the assist, 0.2237 against 0.2227 and 0.2756 against 0.2754 ns with NBL_DIS high, and a kick delay of 0.3427 against 0.3426 and 0.3649 against 0.3644 ns: every figure within 0.5%. A seed now takes 6.2 CPU-s for both writes against 16.6 CPU-s for the two old runs at tt. Seed by seed the write times differ by up to 22%, because the left-out devices no longer take mismatch draws, so each seed draws another cell; the worst of 20 seeds went from 0.268 to 0.250 ns at tt.
+
+Sense offset search in fewer probes
+-----------------------------------
+
+``sense`` found the amplifier's offset by eight transient bisection steps of 1.0 to 1.6 ns each. It now places each probe where the line through the output traces of the two nearest earlier probes crosses zero, stops a probe once one output is below a fifth of the supply, and ends when two probes 1 mV apart disagree, so it finds the offset that the bisection finds. Over 10 seeds of ``signoff sim signoff/darsa.toml sense`` the offsets were equal seed by seed at tt and ss_cold, and the split at SAE moved by at most 0.1%, from the read's coarser 20 ps print step. The 10 seeds took 49 against 130 CPU-s at tt and 70 against 106 CPU-s at ss_cold. A stop condition met on the last point of a probe left a pause pending in ngspice, which ended the next probe at time 0; the bench runs such a probe again, and fails the run if that happens twice.
