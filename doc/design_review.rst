@@ -344,3 +344,33 @@ fix is not built yet are on the pending list and say so here.
      - For the array block: a spacer, dummy column or cut lines between them.
      - Pending with the array block
 
+   * - R27
+     - ``write`` decided "assist off" from its own parameter, and the macro's ``nbl_dis = 1``
+       runs measure no kick, so an NBL_DIS left unconnected would pass every assist-off row.
+     - high
+     - ``write`` writes each seed with the assist and again with the NBL_DIS pin high, and
+       prints the lowest level of the NBL node and of the written bitline in each.
+     - ``write`` rows ``no_assist_nbl_node`` and ``no_assist_bitline`` (within 10 mV of
+       ground) and ``assist_bitline`` (inside the NBL window), 200 seeds at every corner
+   * - R28
+     - The slice stood in for fifteen columns with capacitors sized at tt and 1.8 V, and the
+       model read 4 to 6% fast against the whole core at every corner.
+     - medium
+     - Each control line of the slice carries one kit device of fifteen times the width of
+       each gate on it, plus fifteen times the extracted wire. The slice and ``macro`` still
+       differ by 5 to 16% on the kick and SAE delays (see the design notes).
+     - The ``macro`` figures ``t_kick`` and ``t_sae`` against the ``write`` and ``model``
+       slices, recorded in the design notes; ``slice_agreement`` on the pending list
+   * - R29
+     - The model's timing files were not rebuilt by CI, so a change to the slice left a stale
+       ``rtl/timing/``.
+     - medium
+     - The ``model`` bench compares the timing file that it writes with the committed one of
+       its corner.
+     - ``model`` row ``model_timing_stale``, at most 0 at every corner
+   * - R30
+     - ``write`` read the cell before the clock fell, so a write undone at the wordline's fall
+       passed.
+     - medium
+     - ``write`` lets the clock fall and reads ``writes`` once the wordline is down.
+     - ``write`` rows ``write_yield`` and ``write_yield_no_assist``

@@ -1,7 +1,7 @@
 // Written by benches/model.py. Edit the generator, not this file.
 `define DARSA_CORNER "tt"
-`define DARSA_T_CLK_WL 0.749
-`define DARSA_T_WL_SAE 0.586
+`define DARSA_T_CLK_WL 0.765
+`define DARSA_T_WL_SAE 0.556
 `define DARSA_T_SAE_Q 0.338
-`define DARSA_T_WRITE 0.154
-`define DARSA_V_NBL -199.2
+`define DARSA_T_WRITE 0.161
+`define DARSA_V_NBL -193.2
