@@ -193,4 +193,4 @@ Sense offset search in fewer probes
 Slice still reads fast against the macro with device loads
 ----------------------------------------------------------
 
-The column slice's stand-ins for the other fifteen columns are now kit devices of fifteen times each gate's width on each control line, plus fifteen times the extracted wire, in place of capacitors sized at tt and 1.8 V. We asked the slice and ``macro`` to agree within 5% on the wordline-to-kick and wordline-to-SAE delays at tt and ss_cold, and they do not. ``macro`` (``signoff sim signoff/darsa.toml macro --corner tt,ss_cold --at pattern=0 --at nbl_dis=0``, extracted column, write and read of word 1) read a kick delay of 0.245 ns at tt and 0.412 ns at ss_cold, and a wordline-to-SAE delay of 0.621 and 1.184 ns. The slice, without mismatch, read a kick delay of 0.233 ns at tt, 1.8 V (0.258 ns with the capacitors) and 0.361 ns at ss_cold (0.365 ns), from the ``write`` deck, and a wordline-to-SAE delay of 0.556 and 0.996 ns in the ``model`` bench's read of the slice. The slice is 5% short on the kick at tt, 12% at ss_cold, and 10% and 16% short on SAE. With the capacitors the kick delay was 5% long at tt and 11% short at ss_cold, so the form of the load does not close the gap at ss_cold. The lumped loads sit on one node, while in the macro each control line runs through sixteen extracted columns; we have not yet shown that this is what delays the macro's lines. With the device loads the ``make model-timing`` run reads the model's access time 5.9% (tt), 6.3% (ss_cold), 6.5% (ff_hot), 7.4% (fs_cold) and 6.5% (sf_hot) below the model bench's read of the whole core, against 4.4 to 6.1% with the capacitors, so the model's error grew a little. The difference stays an open item, and ``kick_delay``'s 200 seeds on the slice have that much less margin to the 0.5 ns bound than they show.
+The column slice's stand-ins for the other fifteen columns are now kit devices of fifteen times each gate's width on each control line, plus fifteen times the extracted wire, in place of capacitors sized at tt and 1.8 V. We asked the slice and ``macro`` to agree within 5% on the wordline-to-kick and wordline-to-SAE delays at tt and ss_cold, and they do not. ``macro`` (``signoff sim signoff/darsa.toml macro --corner tt,ss_cold --at pattern=0 --at nbl_dis=0``, extracted column, write and read of word 1) read a kick delay of 0.245 ns at tt and 0.412 ns at ss_cold, and a wordline-to-SAE delay of 0.621 and 1.184 ns. The slice, without mismatch, read a kick delay of 0.233 ns at tt, 1.8 V (0.258 ns with the capacitors) and 0.361 ns at ss_cold (0.365 ns), from the ``write`` deck, and a wordline-to-SAE delay of 0.556 and 0.996 ns in the ``model`` bench's read of the slice. The slice is 5% short on the kick at tt, 12% at ss_cold, and 10% and 16% short on SAE. With the capacitors the kick delay was 5% long at tt and 11% short at ss_cold, so the form of the load does not close the gap at ss_cold. The column is extracted without wire resistance, so each control line is one node in the macro as in the slice, and the wire cannot explain it. The load devices' drains sit on fixed rails, while in the columns the sense amplifier's tail swings against its gate as SAE rises; but a scratch copy of the slice's read at tt with fifteen whole sense amplifiers on SAE in place of the two load devices read 0.561 against 0.556 ns from wordline to SAE, so that is not the cause for SAE either. The macro's read of word 1 follows a write, and the slice's read starts from rest, which is the next difference to try. With the device loads the ``make model-timing`` run reads the model's access time 5.9% (tt), 6.3% (ss_cold), 6.5% (ff_hot), 7.4% (fs_cold) and 6.5% (sf_hot) below the model bench's read of the whole core, against 4.4 to 6.1% with the capacitors, so the model's error grew a little. The difference stays an open item, and ``kick_delay``'s 200 seeds on the slice have that much less margin to the 0.5 ns bound than they show.
