@@ -153,7 +153,7 @@ The column is drawn, checked and simulated alone with:
 
 The records outside CI run with `make crossings` and `make write-vmin` (about 30 minutes each on 8 cores) and `make replica-k` (about a minute on 2 cores), each writing its page in `doc/`. `make model-timing` renews the committed timing files of the model (about 4 CPU-minutes), and `make plots` the datasheet's plots (about 20 CPU-minutes, mostly the 200-seed write run, and it reads the runs that `make model-timing` leaves in `build/model`).
 
-CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints the pending list and runs `signoff run` on `signoff/column.toml` and then on `signoff/darsa.toml`, and prints its own wall and CPU time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, and is not a sign-off.
+CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints the pending list and runs `signoff run` on `signoff/column.toml`, `signoff/replica_column.toml` and then `signoff/darsa.toml`, and prints its own wall and CPU time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, and is not a sign-off.
 
 ## Tools
 
