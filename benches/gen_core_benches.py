@@ -344,7 +344,8 @@ def march():
     clock = [(0.0, "0")]
     for cycle in range(begin + len(operations)):
         clock += [(edge(cycle, first), "{vdd}"), (edge(cycle, first) + PERIOD / 2, "0")]
-    waves = {"clk": pwl(clock), "cen": "{vdd}", "wen": "{vdd}", "bist_start": pwl([(0.0, "0"), (start, "{vdd}")])}
+    waves = {"clk": pwl(clock), "cen": "{vdd}", "wen": "{vdd}", "nbl_dis": "{vdd*nbl_dis}",
+             "bist_start": pwl([(0.0, "0"), (start, "{vdd}")])}
     waves |= {f"a{bit}": "0" for bit in range(4)} | {f"d{bit}": "0" for bit in range(BITS)}
 
     lines = core("DARSA March C- from BIST_START through the controller's flow netlist, first two elements", "nbl_dis=0", controller=True)
