@@ -159,10 +159,13 @@ NBL_DIS high keeps every footer on and the kick line high, so a write has no ass
 runs its patterns, or March C- through BIST_START, once with NBL_DIS low and once with it high.
 A cell that passes only with NBL_DIS low writes only with the assist and is screened out.
 
-On this design the assist buys little margin. Over 200 seeds at 1.5 V the worst write time is
-0.306 ns with the assist and 0.308 ns without it at fs_cold (write-time plot below, from
-``make plots``), every seed writes with the assist off at fs_cold and ss_cold, and every seed
-writes down to 1.10 V with and without it (``make write-vmin``). The screen can therefore only
+On this design the assist buys little margin. Over 200 seeds at 1.5 V in the CI run named in
+the table of figures, the worst write time is 0.301 ns with the assist and 0.304 ns without it at
+fs_cold, every seed writes with the assist off at fs_cold and ss_cold, and with NBL_DIS high the
+NBL node and the written bitline stay within 0.8 mV and 4.2 mV of ground. Every seed writes down
+to 1.10 V with and without it (``make write-vmin``). The write-time plot below is from an earlier
+``make plots`` run, made with the write bench before each seed's two writes were folded into one
+run, when the same worst writes read 0.306 and 0.308 ns. The screen can therefore only
 find a cell whose write margin has gone to a defect, such as an open or resistive access device.
 
 .. image:: write_spread.png
@@ -186,7 +189,10 @@ synchroniser. It then runs March C- over the sixteen words through the test port
 a cycle: up (w0); up (r0, w1); up (r1, w0); down (r0, w1); down (r1, w0); up (r0). Each read is
 compared on all sixteen bits at the next rising edge. BIST_DONE rises at the 164th rising edge
 after BIST_START rises (3.28 us at 50 MHz), with BIST_FAIL and BIST_FADDR valid, and all three
-hold until BIST_START falls. BIST_START low resets the controller at once, returns the test port
+hold until BIST_START falls. The controller's clock passes through the kit's latch-based clock gate
+(``sky130_fd_sc_hd__dlclkp_1``) enabled by BIST_START, so an idle controller draws no clock power,
+and BIST_START rising while the clock is high gives no short clock pulse. BIST_START low resets
+the controller at once, returns the test port
 to idle (TSEL low) and clears the results. The input registers ignore the functional pins while
 TSEL is high, but the three cycles before the controller takes the test port are ordinary
 accesses, so CEN must be held high from BIST_START to BIST_DONE. NBL_DIS has no test source and
@@ -197,10 +203,11 @@ In the CI run named in the table of figures, the controller's testbench around t
 each class that March C- detects (stuck-at, transition, address decoder and coupling, each with
 the right first failing address), with no failed check, and its reset test with the clock held
 low left no unknown output bit. Through the stock OpenROAD flow for sky130hd at 50 MHz the
-controller routed with no violation, with a worst setup slack of 6.133 ns and a worst hold slack
-of 0.214 ns at the slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate.
+controller routed with no violation, with a worst setup slack of 5.698 ns and a worst hold slack
+of 0.212 ns at the slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate.
 On transistors at tt (``march``), the controller's flow netlist wrote every word of the first
-element and nine words of the next with no wrong word, and BIST_FAIL stayed low.
+element and nine words of the next with no wrong word, and BIST_FAIL stayed low, in a run of the bench's deck alone after the CI run named in the table of
+figures, where the run reached its time-out (see the README's run time).
 
 Timed model
 -----------

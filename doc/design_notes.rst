@@ -194,3 +194,13 @@ Slice still reads fast against the macro with device loads
 ----------------------------------------------------------
 
 The column slice's stand-ins for the other fifteen columns are now kit devices of fifteen times each gate's width on each control line, plus fifteen times the extracted wire, in place of capacitors sized at tt and 1.8 V. We asked the slice and ``macro`` to agree within 5% on the wordline-to-kick and wordline-to-SAE delays at tt and ss_cold, and they do not. ``macro`` (``signoff sim signoff/darsa.toml macro --corner tt,ss_cold --at pattern=0 --at nbl_dis=0``, extracted column, write and read of word 1) read a kick delay of 0.245 ns at tt and 0.412 ns at ss_cold, and a wordline-to-SAE delay of 0.621 and 1.184 ns. The slice, without mismatch, read a kick delay of 0.233 ns at tt, 1.8 V (0.258 ns with the capacitors) and 0.361 ns at ss_cold (0.365 ns), from the ``write`` deck, and a wordline-to-SAE delay of 0.556 and 0.996 ns in the ``model`` bench's read of the slice. The slice is 5% short on the kick at tt, 12% at ss_cold, and 10% and 16% short on SAE. With the capacitors the kick delay was 5% long at tt and 11% short at ss_cold, so the form of the load does not close the gap at ss_cold. The column is extracted without wire resistance, so each control line is one node in the macro as in the slice, and the wire cannot explain it. The load devices' drains sit on fixed rails, while in the columns the sense amplifier's tail swings against its gate as SAE rises; but a scratch copy of the slice's read at tt with fifteen whole sense amplifiers on SAE in place of the two load devices read 0.561 against 0.556 ns from wordline to SAE, so that is not the cause for SAE either. The macro's read of word 1 follows a write, and the slice's read starts from rest, which is the next difference to try. With the device loads the ``make model-timing`` run reads the model's access time 5.9% (tt), 6.3% (ss_cold), 6.5% (ff_hot), 7.4% (fs_cold) and 6.5% (sf_hot) below the model bench's read of the whole core, against 4.4 to 6.1% with the capacitors, so the model's error grew a little. The difference stays an open item, and ``kick_delay``'s 200 seeds on the slice have that much less margin to the 0.5 ns bound than they show.
+
+March bench left NBL_DIS undriven
+---------------------------------
+
+In the CI run of d5080ab the ``march`` run at tt reached its 30-minute time-out. Its log shows the operating point failing on a singular matrix at the core's ``nbl_kick`` node, then gmin and source stepping failing, before a transient operating point. The generator of ``benches/march.sp`` gave the whole macro's NBL_DIS pin no source, so the pin floated, and with it the registered NBL_DIS and the kick line that it gates. The other benches of the whole macro, ``standby`` and ``power``, drive it. The March C- row had passed in earlier CI runs with the pin floating, so those runs did not show which assist setting the controller's writes had. The bench now drives NBL_DIS low through a buffer, as the other benches do. Run alone afterwards with NBL_DIS low (``ngspice -b`` on the CI run's deck with the buffer added, on two threads, with a build running beside it), its operating point converged, it read no wrong word and BIST_FAIL stayed low, in 18 min 22 s and 24.2 CPU-minutes. Because the run is also the longest of CI on this machine, ``march`` is listed first in ``signoff/darsa.toml`` so that it starts with the ``macro`` runs, and its time-out is doubled to 60 minutes.
+
+Core benches ran on two threads
+-------------------------------
+
+While timing the ``march`` deck alone we saw ngspice run two threads. The decks that ``benches/gen_core_benches.py`` writes (``macro``, ``standby``, ``power``, ``march`` and the model bench's read of the whole core) run their ``.tran`` without a ``.control`` block, so they never set ``num_threads=1`` as the other benches do, and ngspice's own default of two threads applied. With six such runs side by side, twelve threads shared the eight cores, and the CI CPU time counted both threads of each run. The three configurations now give every simulation ``set num_threads=1`` through signoff's ``[spice] init``. ``signoff sim signoff/darsa.toml power --corner tt`` then read the same 370.048 uW on one thread, in 359 CPU-s and 5 min 59 s alone, against 6.5 minutes for the two-thread run among six in the CI run of d5080ab.

@@ -374,3 +374,10 @@ fix is not built yet are on the pending list and say so here.
      - medium
      - ``write`` lets the clock fall and reads ``writes`` once the wordline is down.
      - ``write`` rows ``write_yield`` and ``write_yield_no_assist``
+   * - R31
+     - ``march`` gave the whole macro's NBL_DIS pin no source, so the March C- row passed with the
+       pin floating, and its operating point failed on the floating kick line until the run
+       reached its time-out in the CI run of d5080ab.
+     - medium
+     - The generator drives NBL_DIS low through a buffer, as in ``standby`` and ``power``.
+     - ``march`` row ``march_run``; a run that does not finish fails the row

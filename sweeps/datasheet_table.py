@@ -1,7 +1,8 @@
 """Writes doc/datasheet_figures.rst, the datasheet's table of figures by corner, from the values
-that a whole `signoff run` of signoff/darsa.toml and signoff/column.toml left behind.
+that whole `signoff run`s of signoff/darsa.toml, signoff/column.toml and
+signoff/replica_column.toml left behind.
 
-    python3 sweeps/datasheet_table.py RUN_NAME DARSA_VALUES_CSV COLUMN_VALUES_CSV
+    python3 sweeps/datasheet_table.py RUN_NAME VALUES_CSV [VALUES_CSV ...]
 
 RUN_NAME names the run in the page, for example "CI run of commit 1234abc".
 """
@@ -23,6 +24,7 @@ FIGURES = [
     ("Read access time of the timed model", "ns", "model", "max", "model_access"),
     ("Read access time, one read in the model bench", "ns", "extracted", "max", "model_core_access"),
     ("Model against that read, access time", "%", "model", "max", "model_access_error"),
+    ("Model's timing file against the committed one, differing delays", "count", "model", "max", "model_timing_stale"),
     ("Write time of the timed model", "ns", "model", "max", "model_write_time"),
     ("NBL depth of the timed model", "mV", "model", "max", "model_nbl"),
     ("Write time, worst of 200 seeds at 1.5 V", "ns", "extracted", "max", "write_time"),
@@ -32,6 +34,14 @@ FIGURES = [
     ("NBL level, column alone", "mV", "extracted", "max", "nbl_level_column"),
     ("Unselected cells flipped by the NBL", "cells", "extracted", "max", "nbl_disturb"),
     ("NBL node step against the capacitor ratio", "%", "extracted", "max", "nbl_ratio"),
+    ("Written bitline when NBL_HOLD falls", "mV", "extracted", "max", "footer_release_level"),
+    ("Written bitline when the wordline reaches 10%", "mV", "extracted", "max", "wordline_start_level"),
+    ("Written bitline's lowest level with the assist, 200 seeds", "mV", "extracted", "max", "assist_bitline"),
+    ("NBL node's lowest level with NBL_DIS high, 200 seeds", "mV", "extracted", "min", "no_assist_nbl_node"),
+    ("Written bitline's lowest level with NBL_DIS high, 200 seeds", "mV", "extracted", "min", "no_assist_bitline"),
+    ("PCH_B at 90% before any wordline at 10%", "ns", "extracted", "min", "precharge_lead"),
+    ("RBL fall from RWL, replica column alone", "ns", "extracted", "max", "rbl_fall_replica"),
+    ("Reads after the clock stopped low for 1 us, wrong bits", "bits", "extracted", "max", "clock_stop_reads"),
     ("Read SNM, mean - 4 sigma of 200 seeds", "mV", "schematic", "4sigma-", "read_snm"),
     ("Hold SNM, mean - 4 sigma of 200 seeds", "mV", "schematic", "4sigma-", "hold_snm"),
     ("Write margin, mean - 4 sigma of 200 seeds", "mV", "schematic", "4sigma-", "write_margin"),
@@ -88,7 +98,7 @@ def text(value):
 def page(run_name, table):
     lines = [".. Written by sweeps/datasheet_table.py. Edit the generator, not this page.",
              "",
-             f"The figures below come from the {run_name}. A blank cell is a corner at which the figure is not run.",
+             f"The figures below come from the {run_name}. A blank cell is a corner at which the figure has no value in that run.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -109,7 +119,7 @@ def page(run_name, table):
 
 
 def main(arguments):
-    if len(arguments) != 3:
+    if len(arguments) < 3:
         sys.exit(__doc__)
     run_name, *paths = arguments
     OUTPUT.write_text(page(run_name, read_values(paths)))

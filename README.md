@@ -70,7 +70,7 @@ The datasheet is `doc/datasheet.rst`. Its table of figures by corner, `doc/datas
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit be149fe with an empty HOME (`signoff run signoff/column.toml`, verdict SIGNOFF PASS, then `signoff run signoff/darsa.toml`, verdict SIGNOFF PASS). Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics, and, in `standby`, `power` and `march`, the controller's flow netlist on the kit's cells. Schematic means the schematic cell alone. Model means the timed model with its corner's parameters from the same run. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples. `doc/datasheet.rst` has every figure by corner.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit d5080ab with an empty HOME: `signoff run signoff/column.toml` and `signoff run signoff/replica_column.toml` ended SIGNOFF PASS, and `signoff run signoff/darsa.toml` ended SIGNOFF FAIL, because the `march` run reached its 30-minute time-out; every other item that failed is on the pending list. The `march` bench had left the NBL_DIS pin undriven, so its operating point did not converge (design notes); the March C- row below comes from a run of the repaired deck alone, outside CI. Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics, and, in `standby`, `power` and `march`, the controller's flow netlist on the kit's cells. Schematic means the schematic cell alone. Model means the timed model with its corner's parameters from the same run. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples. `doc/datasheet.rst` has every figure by corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -80,38 +80,52 @@ The figures below come from the CI run of `bash .ci/run` on a clean clone of com
 | Read access time, stretch | at most 4 ns | 3.53 ns | ss_cold | extracted | met (stretch) |
 | Every cell written with the assist off, 1.8 V | 0 bits | 0 | tt, both patterns | extracted | met (stretch) |
 | Read SNM, mean minus 4 sigma over 200 seeds | at least 30 mV | 296 mV | sf_hot | schematic | met |
-| Write time, worst of 200 seeds at 1.5 V | at most 2 ns | 0.334 ns | ss_cold | extracted | met |
-| NBL level of the written low bitline | -100 to -300 mV | -129 mV | fs_cold (deepest -251 mV at sf_hot) | extracted | met |
+| Write time, worst of 200 seeds at 1.5 V | at most 2 ns | 0.333 ns | ss_cold | extracted | met |
+| NBL level of the written low bitline | -100 to -300 mV | -126 mV | fs_cold (deepest -246 mV at sf_hot) | extracted | met |
 | Unselected cells flipped by the NBL | 0 | 0 | every corner | extracted | met |
 | NBL level, column alone (`signoff/column.toml`) | -100 to -300 mV | -130 mV | fs_cold (deepest -237 mV at sf_hot) | extracted | met |
 | Standby current, 1.95 V and 105 C, controller idle | at most 10 uA | 1.37 uA | fs_cold | extracted | met |
-| Average power, 1.8 V, 27 C, 50 MHz, controller idle | at most 500 uW | 421 uW | tt | extracted | met |
-| Model's access time against a read of the whole core | within 15% | 6.1% | ff_hot | model | met |
-| March C- testbench around the model, failed checks | 0 | 0 | Icarus | model | met |
+| Average power, 1.8 V, 27 C, 50 MHz, controller idle | at most 500 uW | 370 uW | tt | extracted | met |
+| Model's access time against a read of the whole core | within 15% | 7.4% | fs_cold | model | met |
+| March C- testbench around the model, failed checks | 0 | 0 | Icarus, RTL and routed netlist | model | met |
 | Unknown controller outputs after reset, clock held low | 0 | 0 | Icarus | RTL | met |
 | Controller's route violations in the stock flow | 0 | 0 | sky130hd | flow | met |
-| Controller's worst setup slack, slow and fast, 5% derate | at least 0 ns | 6.133 ns | slow | flow | met |
-| Controller's worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.214 ns | fast | flow | met |
-| Model's own access time | at most 4 ns | 3.31 ns | ss_cold | model | met (project row) |
-| Model's write time | at most 2 ns | 0.288 ns | ss_cold | model | met (project row) |
-| Model's NBL depth | -100 to -300 mV | -129 mV | fs_cold | model | met (project row) |
-| March C- through the controller on transistors, wrong words and BIST_FAIL | 0 | 0 | tt | extracted | met (project row) |
-| Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.468 ns | sf_hot | extracted | met (project row) |
-| NBL node step against the capacitor ratio | within 15% | 3.2% | sf_hot | extracted | met (project row) |
-| Sense margin, mean minus 4 sigma over 50 seeds | above 0 mV | 1286 mV | fs_cold | extracted | met (project goal) |
+| Controller's worst setup slack, slow and fast, 5% derate | at least 0 ns | 5.698 ns | slow | flow | met |
+| Controller's worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.212 ns | fast | flow | met |
+| Model's own access time | at most 4 ns | 3.24 ns | ss_cold | model | met (project row) |
+| Model's write time | at most 2 ns | 0.306 ns | ss_cold | model | met (project row) |
+| Model's NBL depth | -100 to -300 mV | -126 mV | fs_cold | model | met (project row) |
+| Model's timing file against the committed one, differing delays | 0 | 0 | every corner | model | met (project row) |
+| March C- through the controller on transistors, wrong words and BIST_FAIL | 0 | 0 | tt | extracted | met (project row) in a run of the repaired deck alone; time-out in the CI run named above |
+| Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.465 ns | ss_cold | extracted | met (project row) |
+| PCH_B at 90% before any wordline at 10% | at least 0 ns | 0.128 ns | ff_hot | extracted | met (project row) |
+| NBL node step against the capacitor ratio | within 15% | 4.4% | fs_cold | extracted | met (project row) |
+| Reads of 0 and 1 after the clock stopped low for 1 us, column slice | 0 bits | 0 | sf_hot and ff_hot | extracted | met (project row) |
+| NBL node's lowest level with NBL_DIS high, 200 seeds | within 10 mV of ground | -0.80 mV | ff_hot | extracted | met (project row) |
+| Written bitline's lowest level with NBL_DIS high, 200 seeds | within 10 mV of ground | -4.2 mV | ff_hot | extracted | met (project row) |
+| Written bitline's lowest level with the assist, 200 seeds | -100 to -300 mV | -117 mV | fs_cold | extracted | met (project row) |
+| Written bitline when NBL_HOLD falls | within 10 mV of ground | +74 mV | ff_hot (+36 mV at fs_cold, the least) | extracted | unmet, pending |
+| Written bitline when the wordline reaches 10% | at most +10 mV | 1.11 V | sf_hot (0.89 V at ss_cold, the least) | extracted | unmet, pending |
+| NBL level at fs_cold | at most -150 mV | -126 mV | fs_cold | extracted | unmet, pending |
+| RBL fall time from RWL, replica column alone (`signoff/replica_column.toml`) | 0.05 to 0.24 ns | 0.076 to 0.197 ns | ff_hot to ss_cold | extracted | met (project row) |
+| Sense margin, mean minus 4 sigma over 50 seeds | at least 50 mV | 1212 mV | fs_cold | extracted | met (project goal) |
 | Write margin, mean minus 4 sigma over 200 seeds | at least 100 mV | 305 mV | fs_cold | schematic | met (project goal) |
 | Hold SNM, mean minus 4 sigma over 200 seeds | at least 200 mV | 555 mV | ss_cold | schematic | met (project goal) |
 | Disturb flip level, mean plus 4 sigma over 200 seeds | at most -600 mV | -935 mV | sf_hot | schematic | met (project goal) |
+| Access time at tt | at most 1.3 ns | 1.75 ns | tt | extracted | unmet goal, pending |
+| Access time at ss_cold | at most 2.7 ns | 3.53 ns | ss_cold | extracted | unmet goal, pending |
+| Average power at tt, controller idle | at most 250 uW | 370 uW | tt | extracted | unmet goal, pending |
+| Worst write of 200 seeds at fs_cold, 1.5 V, shortened by the assist | at least 15% | 0.7% | fs_cold | extracted | unmet goal, pending |
 | Write yield with the assist off, 200 seeds at 1.5 V | 1 | 1 | fs_cold and ss_cold | extracted | met (project stretch row) |
 | Write time with the assist off, worst of 200 seeds at 1.5 V | at most 2 ns | 0.337 ns | ss_cold | extracted | met (project stretch row) |
 
-The controller adds 0.04 uA to the standby current (1.33 uA for `darsa_core` alone in the CI run of 817be8f) and 63 uW to the average power (358 uW) at those corners. Its clock is not gated, so its clock tree and flops are driven every cycle, in reset too. The pending list in `signoff/pending` now holds only the CI cost, which is over its target, and a `tool:` row on how LVS compares MIM capacitors, with the unit test that stands in.
+The controller's clock passes through the kit's latch-based clock gate (`sky130_fd_sc_hd__dlclkp_1`) enabled by BIST_START, so an idle controller's flops and clock tree are not driven. The average power at tt fell from 421 uW in the CI run of be149fe, with the clock ungated, to 370 uW, against 358 uW for `darsa_core` alone in the CI run of 817be8f. The pending list in `signoff/pending` holds the CI cost, a `tool:` row on how LVS compares MIM capacitors, the rows and goals that wait for the replica timing, each with its figure from the CI run above, and the parts of the replica timing not built yet: its wiring into the control block, the write replica, the precharge release, the kick delay's new meaning, the sense rows on the far column, the successor of the `sae_last_tap` fault, the array block, the slice's agreement with the macro and the renewed timing diagram.
 
 Outside CI, `make crossings` ran each block's shortest bench once at the four crossings of the ranges (`doc/crossings.rst`), and every row held. `make write-vmin` swept the supply at fs_cold (`doc/write_vmin.rst`).
 
 ## What the assist buys
 
-The cell is sized for read stability, yet it writes without the assist at every corner and supply that the specification names. Over 200 seeds at 1.5 V the worst write time with the assist off is 0.337 ns at ss_cold and 0.308 ns at fs_cold, against 0.334 ns and 0.306 ns with it, so the kick, which arrives after most cells have flipped, shortens the worst write by 1 to 3 ps. The static write margin at fs_cold is 419 mV (mean of 200 seeds, sigma 29 mV), and the negative bitline adds its depth, 129 mV at fs_cold, on top. In supply it buys nothing here: every seed writes down to 1.10 V with and without it, and at 1.00 V the wordline does not rise within the clock-high phase. The NBL_DIS screen therefore found no cell among 200 seeds at fs_cold and ss_cold that writes only with the assist, so on this design it can only find a cell whose write margin has gone to a defect, such as an open or resistive access device.
+The cell is sized for read stability, yet it writes without the assist at every corner and supply that the specification names. In the CI run named under Results, `write` wrote each of 200 seeds at 1.5 V with the assist and again with NBL_DIS high: the worst write time with the assist off is 0.337 ns at ss_cold and 0.304 ns at fs_cold, against 0.333 ns and 0.301 ns with it, so the kick, which arrives after most cells have flipped, shortens the worst write by 2 to 4 ps (0.7% at fs_cold, against the 15% goal). With NBL_DIS high the NBL node stays within 0.8 mV and the written bitline within 4.2 mV of ground in every seed, so the pin does turn the assist off. The static write margin at fs_cold is 419 mV (mean of 200 seeds, sigma 29 mV, schematic), and the negative bitline adds its depth, 126 mV at fs_cold, on top. In supply it buys nothing here: in the `make write-vmin` record every seed writes down to 1.10 V with and without it, and at 1.00 V the wordline does not rise within the clock-high phase. The NBL_DIS screen therefore found no cell among 200 seeds at fs_cold and ss_cold that writes only with the assist, so on this design it can only find a cell whose write margin has gone to a defect, such as an open or resistive access device. The write replica, not built yet, is to open the footer and kick before the wordline rises, so that the assist acts while the cell flips.
 
 ## Planted faults
 
@@ -126,7 +140,35 @@ The first two run in the faults check of `signoff/column.toml`, the last two in 
 
 ## Run time
 
-A run of `darsa_core` holds about 2.6 GB and a run of `darsa` with the controller's cells about 3.8 GB, and signoff starts the five `standby` runs and the `power` run side by side. `.ci/run` therefore starts no more simulations at once than the free memory holds at 3.9 GB a run (six on this 24 GB machine, against eight before the controller was added). In the CI run named above the whole of CI took 48 min 51 s of wall time and 271.5 CPU-minutes on 8 cores, and the CI run of 3985112, which changed only documents and gave the same figures in both reports, took 51 min 4 s and 283.3 CPU-minutes. Both are over the target of 40 minutes and 200 CPU-minutes, so the CI cost stays on the pending list. Summed over the runs of each bench (from the times of the run folders), `macro` took 99.5 minutes for its 12 runs, `write` 55.6 for 1,400 runs, `sense` 37.1, `march` 14.3, `snm` 12.7, `wm` 12.3, `standby` 12.2, `disturb` 7.4, `power` 5.3, `model` 2.9 and `flow` 1.6. Before the model and the controller, the same CI took 236 to 318 CPU-minutes and 30 to 41 minutes in four runs (817be8f, 8f28667, 923f86a, 5611ff2), so the figure moves by a third from run to run on this machine. Letting the time step grow to 1 ns in the quiet half of each cycle cut a macro run by a quarter (527 s to 398 s at tt), and the DC steps of `wm` and `disturb` were made coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models (2.0 of 3.5 s at tt), which no bench setting reaches.
+A run of `darsa_core` holds about 2.6 GB and a run of `darsa` with the controller's cells about 3.8 GB, and signoff starts the five `standby` runs and the `power` run side by side. `.ci/run` therefore starts no more simulations at once than the free memory holds at 3.9 GB a run (six on this 24 GB machine).
+
+In the CI run of d5080ab named under Results, the whole of CI took 102 min 31 s of wall time and 506.2 CPU-minutes (the children of `.ci/run`) on 8 cores. The table gives each bench's CPU time in that run, summed over its runs from the times of the run folders (`python3 sweeps/bench_time.py build/signoff/darsa build/signoff/column build/signoff/replica_column`). The `march` run reached its 30-minute time-out there, and its folder's times stop at the last line that ngspice wrote, so its 7.5 minutes are far short of its cost; the repaired deck, run alone afterwards with `ngspice -b` on the run folder's deck with NBL_DIS driven low, took 18 min 22 s and 24.2 CPU-minutes on two threads, with no wrong word. In that run the decks of `macro`, `standby`, `power`, `march` and the model bench's whole-core read ran on ngspice's default of two threads (design notes), so twelve threads shared eight cores, and a run folder's span, which the table sums, is its CPU time only for a one-thread run with a core to itself. Every simulation now runs on one thread.
+
+| Bench | Configuration | Runs | Minutes | Share |
+|---|---|---|---|---|
+| `macro` | darsa | 12 | 194.5 | 41% |
+| `write` | darsa | 1,000 | 126.7 | 27% |
+| `standby` | darsa | 5 | 41.7 | 9% |
+| `sense` | darsa | 250 | 35.4 | 8% |
+| `snm` | darsa | 1,005 | 23.8 | 5% |
+| `wm` | darsa | 1,005 | 13.5 | 3% |
+| `disturb` | darsa | 400 | 8.4 | 2% |
+| `march` | darsa | 1 | 7.5 | 2% |
+| `power` | darsa | 1 | 6.5 | 1% |
+| `model` | darsa | 5 | 5.8 | 1% |
+| `flow` | darsa | 1 | 2.8 | 1% |
+| `nbl` | column | 5 | 1.7 | 0% |
+| `stop` | darsa | 2 | 0.5 | 0% |
+| `replica` | replica_column | 5 | 0.3 | 0% |
+| `nbl` | darsa | 5 | 0.3 | 0% |
+| `bist` | darsa | 1 | 0.0 | 0% |
+| total | | 3,703 | 469.3 | 100% |
+
+These times are longer than in earlier runs because the machine is slower and shared: the `write` run of seed 1 at tt took 8 s in CI among six runs and 4.4 s when its deck was run again alone afterwards, and the CI run of be149fe, on an earlier machine, took 48 min 51 s and 271.5 CPU-minutes with the bench cost of that time. On a machine of two cores CI would take about half the table's sum, about 235 minutes, which is an estimate and not a measurement; it is over the 110 of the 120 minutes that CI has there, so `taskset -c 0,1 bash .ci/run` has not been run and the CI cost stays on the pending list.
+
+What was cut, each checked against the bench before it at tt and ss_cold (design notes): `write` writes each seed with the assist and then with NBL_DIS high in one run and leaves out the devices that the write path does not need, 6.2 CPU-s a seed against 16.6 for the two old runs at tt, every figure within 0.5%; `sense` places its offset probes from earlier probes' traces, 49 against 130 CPU-s for 10 seeds at tt and 70 against 106 at ss_cold, with the same offsets; the time step may grow to 1 ns in the quiet half of each cycle, which cut a `macro` run by a quarter; the DC steps of `wm` and `disturb` are coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models, which no bench setting reaches. Every simulation now sets `num_threads=1` through `[spice] init` in the three configurations. `march` is listed first in `signoff/darsa.toml`, so that it starts with the `macro` runs rather than last, and its time-out is doubled to 60 minutes.
+
+The rows added with the replica timing cost little: `precharge_lead` and the three NBL_DIS rows are read from runs that `macro` and `write` already make, `footer_release_level`, `wordline_start_level` and `nbl_margin_fs_cold` from `nbl` (0.3 CPU-minutes), `clock_stop_reads` adds the `stop` bench (0.5), `model_timing_stale` compares files in the `model` bench, and `signoff/replica_column.toml` adds 0.3 CPU-minutes of simulation beside its DRC, LVS and extraction.
 
 ## Running it
 
