@@ -206,8 +206,7 @@ low left no unknown output bit. Through the stock OpenROAD flow for sky130hd at 
 controller routed with no violation, with a worst setup slack of 5.698 ns and a worst hold slack
 of 0.212 ns at the slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate.
 On transistors at tt (``march``), the controller's flow netlist wrote every word of the first
-element and nine words of the next with no wrong word, and BIST_FAIL stayed low, in a run of the bench's deck alone after the CI run named in the table of
-figures, where the run reached its time-out (see the README's run time).
+element and nine words of the next with no wrong word, and BIST_FAIL stayed low.
 
 Timed model
 -----------

@@ -1,6 +1,6 @@
 .. Written by sweeps/datasheet_table.py. Edit the generator, not this page.
 
-The figures below come from the CI run of commit d5080ab (bash .ci/run on a clean clone: signoff/column.toml and signoff/replica_column.toml SIGNOFF PASS, signoff/darsa.toml SIGNOFF FAIL because the march run reached its time-out, so March C- on transistors has no value here). A blank cell is a corner at which the figure has no value in that run.
+The figures below come from the CI run of commit e2d90d1 (bash .ci/run on a clean clone: signoff/column.toml and signoff/replica_column.toml SIGNOFF PASS, signoff/darsa.toml SIGNOFF OPEN with every failing item on the pending list). A blank cell is a corner at which the figure has no value in that run.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ The figures below come from the CI run of commit d5080ab (bash .ci/run on a clea
    * - March C- on transistors, wrong words and BIST_FAIL
      - count
      - extracted
-     - 
+     - 0
      - 
      - 
      - 

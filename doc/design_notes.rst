@@ -198,9 +198,9 @@ The column slice's stand-ins for the other fifteen columns are now kit devices o
 March bench left NBL_DIS undriven
 ---------------------------------
 
-In the CI run of d5080ab the ``march`` run at tt reached its 30-minute time-out. Its log shows the operating point failing on a singular matrix at the core's ``nbl_kick`` node, then gmin and source stepping failing, before a transient operating point. The generator of ``benches/march.sp`` gave the whole macro's NBL_DIS pin no source, so the pin floated, and with it the registered NBL_DIS and the kick line that it gates. The other benches of the whole macro, ``standby`` and ``power``, drive it. The March C- row had passed in earlier CI runs with the pin floating, so those runs did not show which assist setting the controller's writes had. The bench now drives NBL_DIS low through a buffer, as the other benches do. Run alone afterwards with NBL_DIS low (``ngspice -b`` on the CI run's deck with the buffer added, on two threads, with a build running beside it), its operating point converged, it read no wrong word and BIST_FAIL stayed low, in 18 min 22 s and 24.2 CPU-minutes. Because the run is also the longest of CI on this machine, ``march`` is listed first in ``signoff/darsa.toml`` so that it starts with the ``macro`` runs, and its time-out is doubled to 60 minutes.
+In the CI run of d5080ab the ``march`` run at tt reached its 30-minute time-out. Its log shows the operating point failing on a singular matrix at the core's ``nbl_kick`` node, then gmin and source stepping failing, before a transient operating point. The generator of ``benches/march.sp`` gave the whole macro's NBL_DIS pin no source, so the pin floated, and with it the registered NBL_DIS and the kick line that it gates. The other benches of the whole macro, ``standby`` and ``power``, drive it. The March C- row had passed in earlier CI runs with the pin floating, so those runs did not show which assist setting the controller's writes had. The bench now drives NBL_DIS low through a buffer, as the other benches do. Run alone afterwards with NBL_DIS low (``ngspice -b`` on the CI run's deck with the buffer added, on two threads, with a build running beside it), its operating point converged, it read no wrong word and BIST_FAIL stayed low, in 18 min 22 s and 24.2 CPU-minutes. Because the run is also the longest of CI on this machine, its time-out is doubled to 60 minutes. We also listed ``march`` first in ``signoff/darsa.toml`` so that it would start with the ``macro`` runs, but signoff does not start the benches in the order listed: in the CI run of e2d90d1 it started 51 minutes into the sign-off of ``darsa``, after ``write``, read no wrong word, and took 15.8 minutes.
 
 Core benches ran on two threads
 -------------------------------
 
-While timing the ``march`` deck alone we saw ngspice run two threads. The decks that ``benches/gen_core_benches.py`` writes (``macro``, ``standby``, ``power``, ``march`` and the model bench's read of the whole core) run their ``.tran`` without a ``.control`` block, so they never set ``num_threads=1`` as the other benches do, and ngspice's own default of two threads applied. With six such runs side by side, twelve threads shared the eight cores, and the CI CPU time counted both threads of each run. The three configurations now give every simulation ``set num_threads=1`` through signoff's ``[spice] init``. ``signoff sim signoff/darsa.toml power --corner tt`` then read the same 370.048 uW on one thread, in 359 CPU-s and 5 min 59 s alone, against 6.5 minutes for the two-thread run among six in the CI run of d5080ab.
+While timing the ``march`` deck alone we saw ngspice run two threads. The decks that ``benches/gen_core_benches.py`` writes (``macro``, ``standby``, ``power``, ``march`` and the model bench's read of the whole core) run their ``.tran`` without a ``.control`` block, so they never set ``num_threads=1`` as the other benches do, and ngspice's own default of two threads applied. With six such runs side by side, twelve threads shared the eight cores, and the CI CPU time counted both threads of each run. The three configurations now give every simulation ``set num_threads=1`` through signoff's ``[spice] init``. ``signoff sim signoff/darsa.toml power --corner tt`` then read the same 370.048 uW on one thread, in 359 CPU-s and 5 min 59 s alone, against 6.5 minutes for the two-thread run among six in the CI run of d5080ab. In the CI run of e2d90d1, with every figure unchanged, the whole of CI took 73 min 32 s and 407.1 CPU-minutes against 102 min 31 s and 506.2, and the twelve ``macro`` runs 150.2 against 194.5 minutes.

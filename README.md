@@ -70,7 +70,7 @@ The datasheet is `doc/datasheet.rst`. Its table of figures by corner, `doc/datas
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit d5080ab with an empty HOME: `signoff run signoff/column.toml` and `signoff run signoff/replica_column.toml` ended SIGNOFF PASS, and `signoff run signoff/darsa.toml` ended SIGNOFF FAIL, because the `march` run reached its 30-minute time-out; every other item that failed is on the pending list. The `march` bench had left the NBL_DIS pin undriven, so its operating point did not converge (design notes); the March C- row below comes from a run of the repaired deck alone, outside CI. Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics, and, in `standby`, `power` and `march`, the controller's flow netlist on the kit's cells. Schematic means the schematic cell alone. Model means the timed model with its corner's parameters from the same run. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples. `doc/datasheet.rst` has every figure by corner.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit e2d90d1 with an empty HOME: `signoff run signoff/column.toml` and `signoff run signoff/replica_column.toml` ended SIGNOFF PASS, and `signoff run signoff/darsa.toml` ended SIGNOFF OPEN, with every failing item on the pending list, which is not a sign-off. Every figure of that run equals that of the CI run of d5080ab before it, except March C- on transistors, which reached its time-out there (design notes). Extracted means the drawn column's extracted netlist with the control, timer, decoder and input registers from their schematics, and, in `standby`, `power` and `march`, the controller's flow netlist on the kit's cells. Schematic means the schematic cell alone. Model means the timed model with its corner's parameters from the same run. Worst is over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) and, where seeds are named, over the mismatch samples. `doc/datasheet.rst` has every figure by corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The figures below come from the CI run of `bash .ci/run` on a clean clone of com
 | Model's write time | at most 2 ns | 0.306 ns | ss_cold | model | met (project row) |
 | Model's NBL depth | -100 to -300 mV | -126 mV | fs_cold | model | met (project row) |
 | Model's timing file against the committed one, differing delays | 0 | 0 | every corner | model | met (project row) |
-| March C- through the controller on transistors, wrong words and BIST_FAIL | 0 | 0 | tt | extracted | met (project row) in a run of the repaired deck alone; time-out in the CI run named above |
+| March C- through the controller on transistors, wrong words and BIST_FAIL | 0 | 0 | tt | extracted | met (project row) |
 | Wordline to NBL kick, worst of 200 seeds at 1.5 V | at most 0.5 ns | 0.465 ns | ss_cold | extracted | met (project row) |
 | PCH_B at 90% before any wordline at 10% | at least 0 ns | 0.128 ns | ff_hot | extracted | met (project row) |
 | NBL node step against the capacitor ratio | within 15% | 4.4% | fs_cold | extracted | met (project row) |
@@ -142,31 +142,33 @@ The first two run in the faults check of `signoff/column.toml`, the last two in 
 
 A run of `darsa_core` holds about 2.6 GB and a run of `darsa` with the controller's cells about 3.8 GB, and signoff starts the five `standby` runs and the `power` run side by side. `.ci/run` therefore starts no more simulations at once than the free memory holds at 3.9 GB a run (six on this 24 GB machine).
 
-In the CI run of d5080ab named under Results, the whole of CI took 102 min 31 s of wall time and 506.2 CPU-minutes (the children of `.ci/run`) on 8 cores. The table gives each bench's CPU time in that run, summed over its runs from the times of the run folders (`python3 sweeps/bench_time.py build/signoff/darsa build/signoff/column build/signoff/replica_column`). The `march` run reached its 30-minute time-out there, and its folder's times stop at the last line that ngspice wrote, so its 7.5 minutes are far short of its cost; the repaired deck, run alone afterwards with `ngspice -b` on the run folder's deck with NBL_DIS driven low, took 18 min 22 s and 24.2 CPU-minutes on two threads, with no wrong word. In that run the decks of `macro`, `standby`, `power`, `march` and the model bench's whole-core read ran on ngspice's default of two threads (design notes), so twelve threads shared eight cores, and a run folder's span, which the table sums, is its CPU time only for a one-thread run with a core to itself. Every simulation now runs on one thread.
+In the CI run of e2d90d1 named under Results, the whole of CI took 73 min 32 s of wall time and 407.1 CPU-minutes (the children of `.ci/run`) on 8 cores. The table gives each bench's time in that run, summed over its runs from the times of the run folders (`python3 sweeps/bench_time.py build/signoff/darsa build/signoff/column build/signoff/replica_column`). Each run is one ngspice thread, so a folder's span is its CPU time, stretched by the runs beside it: six runs at once share this machine's memory and cache.
 
 | Bench | Configuration | Runs | Minutes | Share |
 |---|---|---|---|---|
-| `macro` | darsa | 12 | 194.5 | 41% |
-| `write` | darsa | 1,000 | 126.7 | 27% |
-| `standby` | darsa | 5 | 41.7 | 9% |
-| `sense` | darsa | 250 | 35.4 | 8% |
-| `snm` | darsa | 1,005 | 23.8 | 5% |
-| `wm` | darsa | 1,005 | 13.5 | 3% |
-| `disturb` | darsa | 400 | 8.4 | 2% |
-| `march` | darsa | 1 | 7.5 | 2% |
-| `power` | darsa | 1 | 6.5 | 1% |
-| `model` | darsa | 5 | 5.8 | 1% |
-| `flow` | darsa | 1 | 2.8 | 1% |
-| `nbl` | column | 5 | 1.7 | 0% |
+| `macro` | darsa | 12 | 150.2 | 38% |
+| `write` | darsa | 1,000 | 95.0 | 24% |
+| `standby` | darsa | 5 | 41.1 | 10% |
+| `sense` | darsa | 250 | 34.6 | 9% |
+| `snm` | darsa | 1,005 | 17.0 | 4% |
+| `march` | darsa | 1 | 15.8 | 4% |
+| `wm` | darsa | 1,005 | 14.6 | 4% |
+| `disturb` | darsa | 400 | 8.7 | 2% |
+| `power` | darsa | 1 | 6.4 | 2% |
+| `model` | darsa | 5 | 5.3 | 1% |
+| `flow` | darsa | 1 | 2.6 | 1% |
+| `nbl` | column | 5 | 1.3 | 0% |
 | `stop` | darsa | 2 | 0.5 | 0% |
 | `replica` | replica_column | 5 | 0.3 | 0% |
-| `nbl` | darsa | 5 | 0.3 | 0% |
+| `nbl` | darsa | 5 | 0.2 | 0% |
 | `bist` | darsa | 1 | 0.0 | 0% |
-| total | | 3,703 | 469.3 | 100% |
+| total | | 3,703 | 393.7 | 100% |
 
-These times are longer than in earlier runs because the machine is slower and shared: the `write` run of seed 1 at tt took 8 s in CI among six runs and 4.4 s when its deck was run again alone afterwards, and the CI run of be149fe, on an earlier machine, took 48 min 51 s and 271.5 CPU-minutes with the bench cost of that time. On a machine of two cores CI would take about half the table's sum, about 235 minutes, which is an estimate and not a measurement; it is over the 110 of the 120 minutes that CI has there, so `taskset -c 0,1 bash .ci/run` has not been run and the CI cost stays on the pending list.
+In the CI run of d5080ab before it, the whole of CI took 102 min 31 s and 506.2 CPU-minutes, the table summed to 469.3 minutes (`macro` 194.5, `write` 126.7, `standby` 41.7), and `march` reached its 30-minute time-out. There the decks of `macro`, `standby`, `power`, `march` and the model bench's whole-core read ran on ngspice's default of two threads (design notes), so twelve threads shared eight cores. One thread a run cut `macro` by 23% and the whole of CI by 28% of its wall time, and `march`, with its operating point repaired, took 15.8 minutes. These times are also longer than those of earlier CI runs on an earlier machine: the CI run of be149fe took 48 min 51 s and 271.5 CPU-minutes, and here the `write` run of seed 1 at tt took 8 s among six runs in CI and 4.4 s when its deck was run again alone.
 
-What was cut, each checked against the bench before it at tt and ss_cold (design notes): `write` writes each seed with the assist and then with NBL_DIS high in one run and leaves out the devices that the write path does not need, 6.2 CPU-s a seed against 16.6 for the two old runs at tt, every figure within 0.5%; `sense` places its offset probes from earlier probes' traces, 49 against 130 CPU-s for 10 seeds at tt and 70 against 106 at ss_cold, with the same offsets; the time step may grow to 1 ns in the quiet half of each cycle, which cut a `macro` run by a quarter; the DC steps of `wm` and `disturb` are coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models, which no bench setting reaches. Every simulation now sets `num_threads=1` through `[spice] init` in the three configurations. `march` is listed first in `signoff/darsa.toml`, so that it starts with the `macro` runs rather than last, and its time-out is doubled to 60 minutes.
+On a machine of two cores CI would take about half the table's sum plus the build, about 200 minutes, which is an estimate and not a measurement. It is over the 110 of the 120 minutes that CI has there, so `taskset -c 0,1 bash .ci/run` has not been run and the CI cost stays on the pending list.
+
+What was cut, each checked against the bench before it at tt and ss_cold (design notes): `write` writes each seed with the assist and then with NBL_DIS high in one run and leaves out the devices that the write path does not need, 6.2 CPU-s a seed against 16.6 for the two old runs at tt, every figure within 0.5%; `sense` places its offset probes from earlier probes' traces, 49 against 130 CPU-s for 10 seeds at tt and 70 against 106 at ss_cold, with the same offsets; the time step may grow to 1 ns in the quiet half of each cycle, which cut a `macro` run by a quarter; the DC steps of `wm` and `disturb` are coarser. A looser charge tolerance and device bypass were tried on `macro` and rejected, because they moved the access time at ss_cold by 5% and 1%. About two thirds of each short `write` run is ngspice expanding the kit's device models, which no bench setting reaches. Every simulation now sets `num_threads=1` through `[spice] init` in the three configurations. The `march` run's time-out is doubled to 60 minutes; it is listed first in `signoff/darsa.toml`, but signoff does not start the benches in the order listed, and in the CI run of e2d90d1 it still started after `write`, 51 minutes into the sign-off of `darsa`, and was the last run of the spec check to end.
 
 The rows added with the replica timing cost little: `precharge_lead` and the three NBL_DIS rows are read from runs that `macro` and `write` already make, `footer_release_level`, `wordline_start_level` and `nbl_margin_fs_cold` from `nbl` (0.3 CPU-minutes), `clock_stop_reads` adds the `stop` bench (0.5), `model_timing_stale` compares files in the `model` bench, and `signoff/replica_column.toml` adds 0.3 CPU-minutes of simulation beside its DRC, LVS and extraction.
 
